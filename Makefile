@@ -1,0 +1,74 @@
+# akimbo-gauge build and run targets
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := pulse_conv pvc vbuf ladder comparator
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIG := signoff/akimbo.toml
+CORNERS := tt ss_hot ss_cold ff_cold
+
+W1 ?= 1.00n
+W2 ?= 1.15n
+CORNER ?= tt
+
+.PHONY: all netlists typ skew corners mc test pytest signoff pending pex model datasheet clean
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist when ~/.xschem is missing, and several runs in one
+# second can cut a netlist short without an in-memory undo buffer
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $< >build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is incomplete"; exit 1; }
+	@grep -q '^\.ends' $@ || { echo "netlist of $* is incomplete"; exit 1; }
+
+include rtl/rtl.mk
+
+# whole monitor at the typical corner
+typ: all
+	signoff sim $(CONFIG) monitor --corner tt
+
+# one pulse pair at one corner, checked before anything runs
+skew: all
+	@python3 benches/check_request.py --width $(W1) --width $(W2) --corner $(CORNER) --config $(CONFIG)
+	signoff sim $(CONFIG) monitor --corner $(CORNER) --at data_width=$(W1) --at clock_width=$(W2)
+
+corners: all
+	@for bench in gain stability offset noise ladder monitor; do \
+	  for corner in $(CORNERS); do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
+
+mc: all
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 || exit 1; \
+	done
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: all
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: all
+	$(MAKE) pytest
+	$(MAKE) signoff
+	$(MAKE) pending
+
+pex model datasheet:
+	@echo "make $@: this part is not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

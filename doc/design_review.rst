@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand and reported only faults they could show. Each finding was fixed in the plan. No limit changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Fifteen comparators with large input pairs load VCAP directly, adding 0.45 to 1.7 pF that moves with VCAP and the window. Gain falls to 0.08 to 0.14 mV/ps at tt and the reference reads 2 to 5 LSB apart in different windows.
+     - serious
+     - vbuf, a unity-gain two-stage OTA, drives the flash, so VCAP sees one gate near balance.
+     - gain bench at every corner, stability bench
+   * - R2
+     - Resistor loads near 0.25 V limit the preamp gain to about 6 at the lowest common mode at ss_hot. With a 9 mV latch offset the comparator reaches 1.9 to 2.8 mV sigma.
+     - serious
+     - Preamp gain budgeted at 6, PMOS-input StrongARM under 3.5 mV offset, offset bench at 60 mV common mode.
+     - offset bench, 30 mismatch samples at each corner
+   * - R3
+     - A sub-ladder hung across the string settles in 7.5 to 19 ns and takes 85 to 110 fC of kick each conversion. A 0.81 ns reference lands in the wrong window and a 150 ps pair reads 2 or 6 codes.
+     - serious
+     - The sub-ladder is slid in series between a lower and an upper chain, a cap_cmim sits on every tap, and settling is budgeted at 20 ns after a move and 15 ns after a kick.
+     - monitor bench, ladder bench (settle_move_ns, settle_kick_ns)
+   * - R4
+     - RSTCAP left the controller through one buffer and reached the reset switch with or before the latch clock, so codes read 0 or lost a corner-dependent amount.
+     - serious
+     - RSTCAP is made in the pvc from CLK and CLK delayed by at least 3 ns at ff_cold. Latches evaluate while CLK is high and the controller samples on the falling edge.
+     - monitor bench at every corner, rstcap_margin_ns in the gain bench
+   * - R5
+     - The pulse converter's latch had no reset. Powered up set, SEARCH1 charges until the reference's STOP and SKEW reads 0 (tt) or 75 ps (ff_cold).
+     - serious
+     - RSTCAP is a third input of the reset NOR.
+     - monitor bench, which starts with that latch set by a lone START edge
+   * - R6
+     - A flag at t = 16 never fires. A missing reference ends the search at k = 0 and SKEW reads 0 with no flag. CODE[5:0] can't hold 8k + t at k = 7, and the bubble rule dropped a valid t = 1.
+     - serious
+     - RANGE_ERR on t = 0 or 15, CAL_ERR for a reference t outside 4 to 11, 7-bit codes, T[0] = 1 and T[16] = 0 in the encoder, reference midway between the two pulses.
+     - controller directed tests (missing reference, over-range pulse, stuck-high code, lone one)
+   * - R7
+     - Mean plus 3 sigma of an integer error reaches 1.95 to 2.26 LSB when a pulse sits on a code transition, because rounding dominates the standard deviation.
+     - serious
+     - The figure is the bound that 99.73% of 1000 draws stay within, worst over nine pulse positions across one LSB. Typical gain centred at 0.180 to 0.185 mV/ps.
+     - model bench, once the model is built
+   * - R8
+     - Both skew orders as two full measurements made a 15-cycle monitor run, and finding 15 transitions by bisection in the model runs took 7 CPU-hours.
+     - serious
+     - The second pair reuses the window (CAL low, 11 cycles in all). The agreement row sweeps 33 front-end conversions without mismatch.
+     - CI's own run time, stated in the README
+   * - R9
+     - A typical gain window of 0.176 to 0.189 mV/ps left nothing for other terms, and the bias shunt and VREF source resistance moved the gain by 4%.
+     - minor
+     - Typical gain 0.180 to 0.185 mV/ps with the bench's sources in place, IBIAS shunt at 10 MOhm.
+     - gain bench
+   * - R10
+     - The headroom check looked at the cap and missed the steering node, whose on switch holds its source near 0.72 V at ss_cold.
+     - minor
+     - The current source and its cascode are given 0.36 V at the steering node.
+     - gain bench at ss_cold
+   * - R11
+     - Tap kT/C on 45 fF gives 0.3 mV, so the 3 ps stretch goal failed.
+     - minor
+     - Tap caps bring it to about 0.1 mV. The estimate is 3 ps.
+     - noise bench
