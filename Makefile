@@ -29,13 +29,19 @@ build/xschem/%.spice: xschem/%.sch
 include rtl/rtl.mk
 
 # whole monitor at the typical corner
+MONITOR_RUN = build/signoff/akimbo.sim.monitor/spec/monitor
+
 typ: all
 	signoff sim $(CONFIG) monitor --corner tt
+	@grep -E '^(conversion|at [0-9])' $(MONITOR_RUN)/tt/run.log
+	@cat $(MONITOR_RUN)/tt/post.log
 
 # one pulse pair at one corner, checked before anything runs
 skew: all
 	@python3 benches/check_request.py --width $(W1) --width $(W2) --corner $(CORNER) --config $(CONFIG)
 	signoff sim $(CONFIG) monitor --corner $(CORNER) --at data_width=$(W1) --at clock_width=$(W2)
+	@grep -E '^(conversion|at [0-9])' $(MONITOR_RUN)/$(CORNER)/run.log
+	@grep -E '^skew_(ps|code)_first' $(MONITOR_RUN)/$(CORNER)/post.log
 
 corners: all
 	@for bench in gain stability offset noise ladder monitor; do \

@@ -1,6 +1,6 @@
 """skew_error_ps and power_mw from the monitor bench."""
 
-from figures import main, one, power_mw, skew_error_ps, twos_complement
+from figures import LSB_PS, main, one, power_mw, skew_error_ps, twos_complement
 
 SKEW_BITS = 6
 
@@ -17,6 +17,7 @@ def compute(values):
         error = skew_error_ps(code, one(values, f"data_width_ps_{measurement}"),
                               one(values, f"clock_width_ps_{measurement}"))
         lines.append(f"skew_code_{measurement} = {code}")
+        lines.append(f"skew_ps_{measurement} = {code * LSB_PS:.1f}")
         lines.append(f"skew_error_ps = {error:.2f}")
     lines.append(f"power_mw = {power_mw(values.get('source_power_mw', [])):.4f}")
     return lines

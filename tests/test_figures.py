@@ -108,6 +108,8 @@ def test_post_monitor_case():
     lines = dict(line.split(" = ") for line in post_monitor.compute(values))
     assert lines["skew_code_first"] == "4"
     assert lines["skew_code_second"] == "-3"
+    assert float(lines["skew_ps_first"]) == pytest.approx(150.0)
+    assert float(lines["skew_ps_second"]) == pytest.approx(-112.5)
     assert float(lines["power_mw"]) == pytest.approx(0.9125)
     errors = [float(line.split("=")[1]) for line in post_monitor.compute(values) if line.startswith("skew_error_ps")]
     assert errors == pytest.approx([0.0, 37.5])

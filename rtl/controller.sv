@@ -1,0 +1,177 @@
+// Search controller of the akimbo-gauge skew monitor.
+//
+// A measurement converts the reference pulse three times to find the ladder window by
+// successive approximation (comparator 4 in windows 4, 4*b2+2 and 4*b2+2*b1+1), then
+// converts the reference, the data pulse and the clock pulse in the final window k and
+// reports each as 8k + t. With CAL low the search is skipped and the last window is reused.
+// Every state lasts one clock period: on a falling edge the controller samples T, which the
+// comparators decided at the rising edge before, and sets SEL and PHASE for the next low phase.
+
+module controller (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        GO,
+    input  logic        CAL,
+    input  logic [15:1] T,
+    output logic [7:0]  SEL,
+    output logic [1:0]  PHASE,
+    output logic [6:0]  CODE_REF,
+    output logic [6:0]  CODE_DATA,
+    output logic [6:0]  CODE_CLOCK,
+    output logic [5:0]  SKEW,
+    output logic        RANGE_ERR,
+    output logic        CAL_ERR,
+    output logic        DONE
+);
+
+    typedef enum logic [2:0] {
+        IDLE    = 3'd0,
+        SEARCH1 = 3'd1,
+        SEARCH2 = 3'd2,
+        SEARCH3 = 3'd3,
+        REF     = 3'd4,
+        DATA    = 3'd5,
+        CLOCK   = 3'd6
+    } state_t;
+
+    localparam logic [1:0] PHASE_NONE = 2'd0;
+    localparam logic [1:0] PHASE_REF = 2'd1;
+    localparam logic [1:0] PHASE_DATA = 2'd2;
+    localparam logic [1:0] PHASE_CLOCK = 2'd3;
+
+    // start request, taken on the rising edge
+    logic go_seen, cal_seen;
+
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            go_seen  <= 1'b0;
+            cal_seen <= 1'b0;
+        end else begin
+            go_seen  <= GO;
+            cal_seen <= CAL;
+        end
+    end
+
+    // thermometer count, T[0] = 1 and T[16] = 0
+    logic [16:0] therm;
+    logic [15:1] cleaned;
+    logic [3:0]  count;
+
+    assign therm = {1'b0, T, 1'b1};
+
+    always_comb begin
+        // A lone one among zeros is a bubble and is dropped.
+        for (int j = 1; j <= 15; j++)
+            cleaned[j] = therm[j] & (therm[j-1] | therm[j+1]);
+
+        count = 4'd0;
+        for (int j = 1; j <= 15; j++)
+            if (cleaned[j])
+                count = 4'(j);
+    end
+
+    // sequencer
+    state_t     state, state_next;
+    logic [2:0] window, window_next;
+    logic [6:0] code;
+    logic       out_of_range;
+
+    // Comparator 4 sits at k + 0.5 q, so it gives the search bit.
+    logic above, window_top, window_middle;
+
+    assign above = T[4];
+    assign window_top = window[2];
+    assign window_middle = window[1];
+
+    assign code = {window, 3'b000} + {3'b000, count};
+    assign out_of_range = (count == 4'd0) || (count == 4'd15);
+
+    always_comb begin
+        state_next  = state;
+        window_next = window;
+        case (state)
+            IDLE: begin
+                if (go_seen && cal_seen) begin
+                    state_next  = SEARCH1;
+                    window_next = 3'd4;
+                end else if (go_seen) begin
+                    state_next  = REF;
+                end
+            end
+            SEARCH1: begin
+                state_next  = SEARCH2;
+                window_next = {above, 2'b10};
+            end
+            SEARCH2: begin
+                state_next  = SEARCH3;
+                window_next = {window_top, above, 1'b1};
+            end
+            SEARCH3: begin
+                state_next  = REF;
+                window_next = {window_top, window_middle, above};
+            end
+            REF:     state_next = DATA;
+            DATA:    state_next = CLOCK;
+            CLOCK:   state_next = IDLE;
+            default: state_next = IDLE;
+        endcase
+    end
+
+    always_ff @(negedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            state  <= IDLE;
+            window <= 3'd0;
+            SEL    <= 8'b0000_0001;
+            PHASE  <= PHASE_NONE;
+        end else begin
+            state  <= state_next;
+            window <= window_next;
+            SEL    <= 8'b0000_0001 << window_next;
+            case (state_next)
+                SEARCH1, SEARCH2, SEARCH3, REF: PHASE <= PHASE_REF;
+                DATA:                           PHASE <= PHASE_DATA;
+                CLOCK:                          PHASE <= PHASE_CLOCK;
+                default:                        PHASE <= PHASE_NONE;
+            endcase
+        end
+    end
+
+    // results
+    always_ff @(negedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            CODE_REF   <= 7'd0;
+            CODE_DATA  <= 7'd0;
+            CODE_CLOCK <= 7'd0;
+            SKEW       <= 6'd0;
+            RANGE_ERR  <= 1'b0;
+            CAL_ERR    <= 1'b0;
+            DONE       <= 1'b0;
+        end else begin
+            case (state)
+                IDLE: begin
+                    if (go_seen) begin
+                        RANGE_ERR <= 1'b0;
+                        CAL_ERR   <= 1'b0;
+                        DONE      <= 1'b0;
+                    end
+                end
+                REF: begin
+                    CODE_REF <= code;
+                    CAL_ERR  <= (count < 4'd4) || (count > 4'd11);
+                end
+                DATA: begin
+                    CODE_DATA <= code;
+                    RANGE_ERR <= out_of_range;
+                end
+                CLOCK: begin
+                    CODE_CLOCK <= code;
+                    SKEW       <= 6'(code - CODE_DATA);
+                    RANGE_ERR  <= RANGE_ERR | out_of_range;
+                    DONE       <= 1'b1;
+                end
+                default: ;
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,130 @@
+"""Directed tests of the search controller in Icarus and Verilator."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CONTROLLER = ROOT / "rtl" / "controller.sv"
+BENCH = ROOT / "tests" / "controller" / "tb_controller.sv"
+RESET_BENCH = ROOT / "tests" / "controller" / "tb_reset.sv"
+
+CASES = [
+    "timeline of a calibrated and a reused-window measurement",
+    "normal positive skew",
+    "normal negative skew",
+    "CAL low reuses the window",
+    "CAL high searches again",
+    "search over every reference position",
+    "missing reference gives CAL_ERR",
+    "over-range pulse gives RANGE_ERR",
+    "under-range pulse gives RANGE_ERR",
+    "stuck-high thermometer gives RANGE_ERR",
+    "bubble at T10 ignored",
+    "bubble at T15 ignored",
+    "t = 1 kept",
+]
+
+RESET_CASES = [
+    "reset with the clock stopped",
+    "idle window and flags after reset",
+    "reset held with the clock running",
+    "GO ignored under reset",
+    "outputs during a measurement",
+    "reset in the middle of a measurement",
+    "measurement abandoned by reset",
+]
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed")
+    return path
+
+
+def run(command, cwd, timeout=300):
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+    if result.returncode != 0:
+        pytest.fail(f"{' '.join(map(str, command))} failed:\n{result.stdout[-3000:]}\n{result.stderr[-3000:]}")
+    return result.stdout
+
+
+def icarus(sources, workdir):
+    image = workdir / "bench.vvp"
+    run([tool("iverilog"), "-g2012", "-o", image, *sources], workdir)
+    return run([tool("vvp"), "-n", image], workdir)
+
+
+def verilator(sources, top, workdir):
+    run([tool("verilator"), "--binary", "--timing", "-Wno-fatal", "--timescale", "1ns/1ps",
+         "--top-module", top, "--Mdir", workdir / "obj", *sources], workdir, timeout=600)
+    return run([workdir / "obj" / f"V{top}"], workdir)
+
+
+def figure(output, name):
+    values = re.findall(rf"^{name} = (\d+)$", output, re.MULTILINE)
+    assert len(values) == 1, f"expected one '{name} = N' line, got {values}"
+    return int(values[0])
+
+
+def assert_all_pass(output, cases):
+    failed = [line for line in output.splitlines() if line.startswith("FAIL")]
+    assert not failed, "\n".join(failed)
+    for case in cases:
+        assert f"PASS {case}" in output.splitlines(), f"case did not run: {case}"
+
+
+def test_directed_icarus(tmp_path):
+    output = icarus([CONTROLLER, BENCH], tmp_path)
+    assert_all_pass(output, CASES)
+    assert figure(output, "failures") == 0
+    assert figure(output, "checks") > 600
+
+
+def test_directed_verilator(tmp_path):
+    output = verilator([CONTROLLER, BENCH], "tb_controller", tmp_path)
+    assert_all_pass(output, CASES)
+    assert figure(output, "failures") == 0
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    output = icarus([CONTROLLER, RESET_BENCH], tmp_path)
+    assert_all_pass(output, RESET_CASES)
+    assert figure(output, "unknown_outputs") == 0
+
+
+# Each mutant is a deliberate bug in a copy of the controller, which the benches must catch.
+MUTANTS = {
+    "skew sign": ("SKEW       <= 6'(code - CODE_DATA);", "SKEW       <= 6'(CODE_DATA - code);"),
+    "bubble rule": ("cleaned[j] = therm[j] & (therm[j-1] | therm[j+1]);", "cleaned[j] = therm[j];"),
+    "T[0] taken as 0": ("assign therm = {1'b0, T, 1'b1};", "assign therm = {1'b0, T, 1'b0};"),
+    "under-range flag": ("assign out_of_range = (count == 4'd0) || (count == 4'd15);",
+                         "assign out_of_range = (count == 4'd15);"),
+    "second search step": ("window_next = {above, 2'b10};", "window_next = {above, 2'b01};"),
+}
+
+
+def mutant(tmp_path, original, replacement):
+    source = CONTROLLER.read_text()
+    assert source.count(original) == 1, f"mutation site not found: {original}"
+    path = tmp_path / "controller.sv"
+    path.write_text(source.replace(original, replacement))
+    return path
+
+
+@pytest.mark.parametrize("name", sorted(MUTANTS))
+def test_bench_catches_mutant(tmp_path, name):
+    original, replacement = MUTANTS[name]
+    output = icarus([mutant(tmp_path, original, replacement), BENCH], tmp_path)
+    assert figure(output, "failures") > 0
+
+
+def test_reset_bench_catches_missing_reset(tmp_path):
+    path = mutant(tmp_path, "            CAL_ERR    <= 1'b0;\n            DONE       <= 1'b0;\n        end else",
+                  "            DONE       <= 1'b0;\n        end else")
+    output = icarus([path, RESET_BENCH], tmp_path)
+    assert figure(output, "unknown_outputs") > 0
