@@ -1,0 +1,77 @@
+* akimbo-gauge gain: five pulse widths through pulse_conv, pvc and vbuf into the flash
+
+.include ../netlist/flash.spice
+
+* supply and bias
+vsupply VDD 0 {vdd}
+ibias VBP 0 20u
+rbias VBP 0 10meg
+
+* clock, 20 MHz through 50 Ohm and a kit buffer
+vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
+rclock clock_source clock_pad 50
+xclock CLK clock_pad VDD 0 sg13g2_buf_4
+
+* pulses, START 3 ns after each CLK fall, widths 0.4 to 1.6 ns
+* The first two cycles only reset, so the bias settles from the power-up state.
+vstart start_source 0 pwl(0 0
++ 128n 0 128.1n {vdd} 140n {vdd} 140.1n 0
++ 178n 0 178.1n {vdd} 190n {vdd} 190.1n 0
++ 228n 0 228.1n {vdd} 240n {vdd} 240.1n 0
++ 278n 0 278.1n {vdd} 290n {vdd} 290.1n 0
++ 328n 0 328.1n {vdd} 340n {vdd} 340.1n 0)
+vstop stop_source 0 pwl(0 0
++ 128.4n 0 128.5n {vdd} 140n {vdd} 140.1n 0
++ 178.7n 0 178.8n {vdd} 190n {vdd} 190.1n 0
++ 229n 0 229.1n {vdd} 240n {vdd} 240.1n 0
++ 279.3n 0 279.4n {vdd} 290n {vdd} 290.1n 0
++ 329.6n 0 329.7n {vdd} 340n {vdd} 340.1n 0)
+rstart start_source START 50
+rstop stop_source STOP 50
+
+* converter
+xconv START STOP RSTCAP UP UPB VDD 0 pulse_conv
+xpvc UP UPB CLK RSTCAP VCAP VBP VBPC VDD 0 pvc
+xbuf VCAP VIN VBP VDD 0 vbuf
+
+* ladder at window 2, VREF 0.5 V through 100 Ohm
+vref vref_source 0 0.5
+rref vref_source VREF 100
+xladder VREF 0 0 VDD 0 0 0 0 0
++ TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 VDD 0 ladder
+
+* flash as the load of vbuf
+xflash VIN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15
++ CLK VBP T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VDD 0 flash
+
+.control
+set num_threads=1
+save VIN CLK RSTCAP VDD
+tran 20p 351n
+
+* hold point 0.5 ns ahead of each CLK rise
+meas tran hold_0p4 find v(VIN) at=149.5n
+meas tran hold_0p7 find v(VIN) at=199.5n
+meas tran hold_1p0 find v(VIN) at=249.5n
+meas tran hold_1p3 find v(VIN) at=299.5n
+meas tran hold_1p6 find v(VIN) at=349.5n
+
+* RSTCAP must rise well after the decision at the CLK rise
+let half = v(VDD)[0] / 2
+meas tran rstcap_delay trig v(CLK) val=$&half rise=4 targ v(RSTCAP) val=$&half rise=4
+
+let hold_mv_0p4 = hold_0p4 * 1e3
+let hold_mv_0p7 = hold_0p7 * 1e3
+let hold_mv_1p0 = hold_1p0 * 1e3
+let hold_mv_1p3 = hold_1p3 * 1e3
+let hold_mv_1p6 = hold_1p6 * 1e3
+let rstcap_margin_ns = rstcap_delay * 1e9
+echo "hold_mv_0p4 = $&hold_mv_0p4"
+echo "hold_mv_0p7 = $&hold_mv_0p7"
+echo "hold_mv_1p0 = $&hold_mv_1p0"
+echo "hold_mv_1p3 = $&hold_mv_1p3"
+echo "hold_mv_1p6 = $&hold_mv_1p6"
+echo "rstcap_margin_ns = $&rstcap_margin_ns"
+.endc
+
+.end
