@@ -1,12 +1,12 @@
-* ladder: settling after a window move and after the flash's kick, LSB and window error
+* ladder: settling after a window move and after the flash's kickback, LSB and window error
 
 * supply and reference
 vdd vdd 0 {vdd}
 vss vss 0 0
-vref vref_src 0 0.5
-rref vref_src vref 100
+vref vref_source 0 0.5
+rref vref_source vref 100
 
-* preamp bias as pvc makes it, 20 uA into four unit devices
+* preamp bias as pvc makes it, 20 uA into four units
 xmbias1 vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmbias2 vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmbias3 vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -14,44 +14,48 @@ xmbias4 vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 ad=1.36p as=1.36p pd=8.6
 ibias vbp 0 20u
 rbias vbp 0 10meg
 
-* window selects through stdcell buffers
-vsel0 sel0_src 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 800n 0 800.1n {vdd} 900n {vdd} 900.1n 0)
-rsel0 sel0_src sel0_in 50
+* window schedule: k = 0 to 7 for 100 ns each, then 0, 7 and 3 from 800 ns
+vsel0 sel0_source 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 800n 0 800.1n {vdd} 900n {vdd} 900.1n 0)
+vsel1 sel1_source 0 pulse(0 {vdd} 100n 0.1n 0.1n 99.9n 2u)
+vsel2 sel2_source 0 pulse(0 {vdd} 200n 0.1n 0.1n 99.9n 2u)
+vsel3 sel3_source 0 pwl(0 0 300n 0 300.1n {vdd} 400n {vdd} 400.1n 0 1000n 0 1000.1n {vdd})
+vsel4 sel4_source 0 pulse(0 {vdd} 400n 0.1n 0.1n 99.9n 2u)
+vsel5 sel5_source 0 pulse(0 {vdd} 500n 0.1n 0.1n 99.9n 2u)
+vsel6 sel6_source 0 pulse(0 {vdd} 600n 0.1n 0.1n 99.9n 2u)
+vsel7 sel7_source 0 pulse(0 {vdd} 700n 0.1n 0.1n 99.9n 200n 2)
+
+* selects reach the ladder through stdcell buffers
+rsel0 sel0_source sel0_in 50
+rsel1 sel1_source sel1_in 50
+rsel2 sel2_source sel2_in 50
+rsel3 sel3_source sel3_in 50
+rsel4 sel4_source sel4_in 50
+rsel5 sel5_source sel5_in 50
+rsel6 sel6_source sel6_in 50
+rsel7 sel7_source sel7_in 50
 xselbuf0 sel0 sel0_in vdd vss sg13g2_buf_1
-vsel1 sel1_src 0 pwl(0 0 100n 0 100.1n {vdd} 200n {vdd} 200.1n 0)
-rsel1 sel1_src sel1_in 50
 xselbuf1 sel1 sel1_in vdd vss sg13g2_buf_1
-vsel2 sel2_src 0 pwl(0 0 200n 0 200.1n {vdd} 300n {vdd} 300.1n 0)
-rsel2 sel2_src sel2_in 50
 xselbuf2 sel2 sel2_in vdd vss sg13g2_buf_1
-vsel3 sel3_src 0 pwl(0 0 300n 0 300.1n {vdd} 400n {vdd} 400.1n 0 1000n 0 1000.1n {vdd})
-rsel3 sel3_src sel3_in 50
 xselbuf3 sel3 sel3_in vdd vss sg13g2_buf_1
-vsel4 sel4_src 0 pwl(0 0 400n 0 400.1n {vdd} 500n {vdd} 500.1n 0)
-rsel4 sel4_src sel4_in 50
 xselbuf4 sel4 sel4_in vdd vss sg13g2_buf_1
-vsel5 sel5_src 0 pwl(0 0 500n 0 500.1n {vdd} 600n {vdd} 600.1n 0)
-rsel5 sel5_src sel5_in 50
 xselbuf5 sel5 sel5_in vdd vss sg13g2_buf_1
-vsel6 sel6_src 0 pwl(0 0 600n 0 600.1n {vdd} 700n {vdd} 700.1n 0)
-rsel6 sel6_src sel6_in 50
 xselbuf6 sel6 sel6_in vdd vss sg13g2_buf_1
-vsel7 sel7_src 0 pwl(0 0 700n 0 700.1n {vdd} 800n {vdd} 800.1n 0 900n 0 900.1n {vdd} 1000n {vdd} 1000.1n 0)
-rsel7 sel7_src sel7_in 50
 xselbuf7 sel7 sel7_in vdd vss sg13g2_buf_1
 
-* clock held low until the kick test, then 20 MHz
-vclk clk_src 0 pulse(0 {vdd} 1100n 0.1n 0.1n 24.9n 50n)
-rclk clk_src clk 50
+* clock held low until the kickback test, then 20 MHz
+vclk clk_source 0 pulse(0 {vdd} 1100n 0.1n 0.1n 24.9n 50n)
+rclk clk_source clk 50
 
-* flash input at mid-window of k = 3, vbuf's output impedance in series
-vin vin_src 0 0.217
-rin vin_src vin 200
+* flash input mid-window at k = 3, behind vbuf's output impedance
+vin vin_source 0 0.217
+rin vin_source vin 200
 
-xladder vref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vdd vss ladder
-xflash vin tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 clk vbp t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss flash
+xladder vref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vdd vss ladder
+xflash vin tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 clk vbp
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss flash
 
-* decisions go on to the controller through buffers
+* decisions load the controller's inputs
 xtbuf1 tq1 t1 vdd vss sg13g2_buf_1
 xtbuf2 tq2 t2 vdd vss sg13g2_buf_1
 xtbuf3 tq3 t3 vdd vss sg13g2_buf_1
@@ -75,7 +79,7 @@ set num_threads=1
 save tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 tran 0.05n 1250n 0 0.1n
 
-* static taps at the end of each window, k = 0 .. 7
+* tap levels late in each window, stored at k * 15 + j - 1
 let level = vector(120)
 let k = 0
 while k < 8
@@ -88,42 +92,41 @@ while k < 8
   let k = k + 1
 end
 
-* mean tap step over all windows
-let steps = 0
+* LSB from the tap1 to tap15 span, averaged over the windows
+let span = 0
 let k = 0
 while k < 8
-  let steps = steps + (level[k * 15 + 14] - level[k * 15]) / 14
+  let span = span + level[k * 15 + 14] - level[k * 15]
   let k = k + 1
 end
-let lsb = steps / 8
+let lsb = span / (8 * 14)
 let q = 8 * lsb
 let lsb_mv = 1000 * lsb
 
-* worst tap against (k + j/8) q
-let worst = 0
+* worst tap against its ideal level (k + j/8) q
+let window_error_lsb = 0
 let k = 0
 while k < 8
   let j = 1
   while j < 16
     let error = abs(level[k * 15 + j - 1] - (k + j / 8) * q) / lsb
-    if error > worst
-      let worst = error
+    if error > window_error_lsb
+      let window_error_lsb = error
     end
     let j = j + 1
   end
   let k = k + 1
 end
-let window_error_lsb = worst
 
-* settling after the move from k = 0 to k = 7 at 900 ns
+* settling to LSB/10 after the move from k = 0 to k = 7 at 900 ns
 let limit = lsb / 10
 let final = (time ge 990n) * (time le 998n)
-let window = (time ge 900n) * (time le 1000n)
+let after_move = (time ge 900n) * (time le 1000n)
 let last = 900n
 let j = 1
 while j < 16
   let target = mean(v(tap$&j) * final) / mean(final)
-  let late = vecmax((abs(v(tap$&j) - target) gt limit) * window * time)
+  let late = vecmax((abs(v(tap$&j) - target) gt limit) * after_move * time)
   if late > last
     let last = late
   end
@@ -131,7 +134,7 @@ while j < 16
 end
 let settle_move_ns = (last - 900n) * 1e9
 
-* kick of the clocked flash at k = 3: rise at 1150 ns, fall at 1175 ns
+* kickback of the clocked flash at k = 3, CLK rising at 1150 ns and falling at 1175 ns
 let quiet = (time ge 1090n) * (time le 1099n)
 let after_rise = (time ge 1150n) * (time lt 1175n)
 let after_fall = (time ge 1175n) * (time lt 1200n)

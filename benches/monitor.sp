@@ -18,38 +18,39 @@ rref vref_source VREF 100
 vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
 rclock clock_source CLK 50
 
-* controls: reset until 30 ns, GO seen at the rising edges at 50 and 400 ns, CAL only for the first
-vrst rst_source 0 pwl(0 0 30n 0 30.1n {vdd})
+* controls: reset until 130 ns so the bias settles after power-up, GO seen at the rising
+* edges at 150 and 500 ns, CAL only for the first measurement
+vrst rst_source 0 pwl(0 0 130n 0 130.1n {vdd})
 rrst rst_source RST_N 50
-vgo go_source 0 pwl(0 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0 390n 0 390.1n {vdd} 410n {vdd} 410.1n 0)
+vgo go_source 0 pwl(0 0 140n 0 140.1n {vdd} 160n {vdd} 160.1n 0 490n 0 490.1n {vdd} 510n {vdd} 510.1n 0)
 rgo go_source GO 50
-vcal cal_source 0 pwl(0 0 30n 0 30.1n {vdd} 300n {vdd} 300.1n 0)
+vcal cal_source 0 pwl(0 0 130n 0 130.1n {vdd} 450n {vdd} 450.1n 0)
 rcal cal_source CAL 50
 
 * pulses, START 3 ns after CLK falls
-* The lone START at 28 ns has no STOP, so the converter's latch is left set when the run
-* begins, and the first RSTCAP must clear it.
+* The lone START at 128 ns has no STOP, so the converter's latch is set when the measurement
+* is started, and the next RSTCAP must clear it.
 vstart start_source 0 pwl(0 0
-+ 28n 0 28.1n {vdd} 38n {vdd} 38.1n 0
-+ 78n 0 78.1n {vdd} 88n {vdd} 88.1n 0
 + 128n 0 128.1n {vdd} 138n {vdd} 138.1n 0
 + 178n 0 178.1n {vdd} 188n {vdd} 188.1n 0
 + 228n 0 228.1n {vdd} 238n {vdd} 238.1n 0
 + 278n 0 278.1n {vdd} 288n {vdd} 288.1n 0
 + 328n 0 328.1n {vdd} 338n {vdd} 338.1n 0
++ 378n 0 378.1n {vdd} 388n {vdd} 388.1n 0
 + 428n 0 428.1n {vdd} 438n {vdd} 438.1n 0
-+ 478n 0 478.1n {vdd} 488n {vdd} 488.1n 0
-+ 528n 0 528.1n {vdd} 538n {vdd} 538.1n 0)
++ 528n 0 528.1n {vdd} 538n {vdd} 538.1n 0
++ 578n 0 578.1n {vdd} 588n {vdd} 588.1n 0
++ 628n 0 628.1n {vdd} 638n {vdd} 638.1n 0)
 vstop stop_source 0 pwl(0 0
-+ {78n+ref_width} 0 {78.1n+ref_width} {vdd} 88n {vdd} 88.1n 0
-+ {128n+ref_width} 0 {128.1n+ref_width} {vdd} 138n {vdd} 138.1n 0
 + {178n+ref_width} 0 {178.1n+ref_width} {vdd} 188n {vdd} 188.1n 0
 + {228n+ref_width} 0 {228.1n+ref_width} {vdd} 238n {vdd} 238.1n 0
-+ {278n+data_width} 0 {278.1n+data_width} {vdd} 288n {vdd} 288.1n 0
-+ {328n+clock_width} 0 {328.1n+clock_width} {vdd} 338n {vdd} 338.1n 0
-+ {428n+ref_width} 0 {428.1n+ref_width} {vdd} 438n {vdd} 438.1n 0
-+ {478n+clock_width} 0 {478.1n+clock_width} {vdd} 488n {vdd} 488.1n 0
-+ {528n+data_width} 0 {528.1n+data_width} {vdd} 538n {vdd} 538.1n 0)
++ {278n+ref_width} 0 {278.1n+ref_width} {vdd} 288n {vdd} 288.1n 0
++ {328n+ref_width} 0 {328.1n+ref_width} {vdd} 338n {vdd} 338.1n 0
++ {378n+data_width} 0 {378.1n+data_width} {vdd} 388n {vdd} 388.1n 0
++ {428n+clock_width} 0 {428.1n+clock_width} {vdd} 438n {vdd} 438.1n 0
++ {528n+ref_width} 0 {528.1n+ref_width} {vdd} 538n {vdd} 538.1n 0
++ {578n+clock_width} 0 {578.1n+clock_width} {vdd} 588n {vdd} 588.1n 0
++ {628n+data_width} 0 {628.1n+data_width} {vdd} 638n {vdd} 638.1n 0)
 rstart start_source START 50
 rstop stop_source STOP 50
 
@@ -72,14 +73,14 @@ save xmon.clki xmon.rstcap xmon.xflash.xcmp4.lo_p xmon.xflash.xcmp4.lo_n
 save xmon.sel0 xmon.sel1 xmon.sel2 xmon.sel3 xmon.sel4 xmon.sel5 xmon.sel6 xmon.sel7
 save xmon.t1 xmon.t2 xmon.t3 xmon.t4 xmon.t5 xmon.t6 xmon.t7 xmon.t8
 save xmon.t9 xmon.t10 xmon.t11 xmon.t12 xmon.t13 xmon.t14 xmon.t15
-tran 20p 582n
+tran 20p 682n
 
 let high = v(VDD)[0] / 2
 echo "logic_high_v = 1"
 
 * each conversion: window from SEL while it is held, t from the comparators after they decide
 let number = 0
-foreach at_time 110n 160n 210n 260n 310n 360n 460n 510n 560n
+foreach at_time 210n 260n 310n 360n 410n 460n 560n 610n 660n
   let number = number + 1
   let window = -1
   let count = 0
@@ -101,8 +102,8 @@ end
 
 * SKEW after each DONE
 foreach bit 0 1 2 3 4 5
-  meas tran skew_first find v(SKEW$bit) at=380n
-  meas tran skew_second find v(SKEW$bit) at=580n
+  meas tran skew_first find v(SKEW$bit) at=480n
+  meas tran skew_second find v(SKEW$bit) at=680n
   echo "skew_first_b$bit = $&skew_first"
   echo "skew_second_b$bit = $&skew_second"
 end
@@ -115,7 +116,7 @@ echo "data_width_ps_second = $&clock_first"
 echo "clock_width_ps_second = $&data_first"
 
 * codes and flags, as read by the tester
-foreach read_at 380n 580n
+foreach read_at 480n 680n
   let code_ref = 0
   let code_data = 0
   let code_clock = 0
@@ -143,8 +144,8 @@ end
 
 * RSTCAP must rise well after the comparators decide at the CLK rise
 let decided = v(xmon.xflash.xcmp4.lo_p) + v(xmon.xflash.xcmp4.lo_n)
-meas tran decision when decided=$&high rise=3
-meas tran reset_start when v(xmon.rstcap)=$&high rise=3
+meas tran decision when decided=$&high rise=5
+meas tran reset_start when v(xmon.rstcap)=$&high rise=5
 let rstcap_margin_ns = (reset_start - decision) * 1e9
 echo "rstcap_margin_ns = $&rstcap_margin_ns"
 
@@ -158,7 +159,7 @@ let p_rst = -v(RST_N) * i(vrst)
 let p_go = -v(GO) * i(vgo)
 let p_cal = -v(CAL) * i(vcal)
 foreach source p_supply p_ref p_clock p_start p_stop p_rst p_go p_cal
-  meas tran average avg $source from=0 to=580n
+  meas tran average avg $source from=0 to=680n
   let average_mw = average * 1e3
   echo "source_power_mw = $&average_mw"
 end

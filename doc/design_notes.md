@@ -2,6 +2,30 @@
 
 Design failures met while building the monitor, each with its cause and its fix. Figures come from the schematic through `signoff sim` unless a note says otherwise.
 
+## Converter
+
+**Gain of 0.15 to 0.16 mV/ps instead of 0.18.** The cascode-bias diode was too strong, so VBPC sat high and left the main source device about 0.12 V, which cost 15% of its current. A weak diode (w=0.5u l=1.5u) gives the source 0.24 to 0.3 V, and the hold cap was then trimmed to 25.6 um square to centre the typical gain.
+
+**vbuf too slow out of reset.** While VCAP was held at ground, vbuf's output stage sat in triode at a floor of about 20 mV, so each conversion began from saturation and missed the hold point by 5 mV. The feedback-side input device was made twice as wide, which holds VOUT about 50 mV above VIN. The flash input therefore spans about 113 to 368 mV over 0.4 to 1.6 ns, which the search absorbs as a common shift.
+
+**Pulse converter races.** With long-L edge detectors and six gate delays from START to UP, STOP's reset arrived before the set had finished at ss_cold, and the 0.4 ns segment read 0.198 mV/ps. Single-inverter drivers then gave break-before-make steering, and the steering node floated to 0.95 V. Shortening the delay chain to l=0.15u made the set and reset pulses too short for the latch at ss_cold, so VCAP ran to 630 mV. The fix is an l=0.2u chain, stronger latch pull-downs, and two-inverter drivers from Q and QB with strong NMOS, so the switch that turns on always leads.
+
+**First conversion after power-up about 10% off.** The operating point comes up with the pulse converter's latch set and VCAP at VDD, and VBPC then takes about 80 ns to recover. The bias must settle before the first GO, so the monitor bench holds reset until 130 ns.
+
+**Budgets missed by vbuf alone.** vbuf's open-loop gain of 185 (164 at ss_hot) gives a gain error of 0.54% (0.6%) against the plan's 0.5%, and its error 18 ns after a 290 mV step is 0.9 mV at tt against 0.7 mV. Both are deterministic and sit inside the measured conversion gain, which meets its row.
+
+## Comparator
+
+**Preamp gain of 2.8 instead of 6.** The first pair (10u/0.67u) ran in moderate inversion. This PMOS reaches a gm/Id of about 20 at 27 C and 14 to 16 at 125 C, so 0.25 V of load drop gives at most 4 to 5. A 32u/0.21u pair with four fingers keeps the same area, and 24 kOhm loads put the output common mode at 0.30 V.
+
+**Offset sigma of 1.99 mV at ff_cold.** Referred back through the preamp, the latch's offset dominated. It came from a small NMOS cross pair (1u/0.5u) and from the kit's absolute 2 nm length mismatch, which the latch pair's large overdrive at 1.32 V made worse. A wide latch pair behind a current-limiting tail, a larger NMOS cross pair and larger rppd loads bring the sigma to 1.03 to 1.11 mV.
+
+**Decision in 1.98 ns at ss_cold.** Long latch devices and weak output inverters slowed the decision of a 0.5 mV input. Shorter cross pairs and ordinary inverters give 1.77 ns.
+
+**Systematic offset of about 0.8 mV.** The latch's kickback meets unequal source impedances at the two inputs (the buffer and a tap). With equal impedances it falls to about 0.01 mV. It is common to all fifteen comparators, so the search absorbs it.
+
+**Static current read from the operating point.** The operating point leaves the NAND latch metastable, and its 759 uA is wrong. Currents are taken from a transient.
+
 ## Ladder
 
 **Sub-ladder span short by 0.4%.** With the coarse segment at l=1.85u the sub-ladder came to 7.965 coarse segments instead of 8, which gave 0.26 LSB of window error. The cause is the rppd model's width offset, which weighs differently on the 1 um coarse and the 8 um sub-ladder resistors. A coarse length of 1.86u gives a ratio of 8.003 at every corner and 0.12 LSB of error.

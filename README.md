@@ -1,0 +1,59 @@
+# akimbo-gauge
+
+akimbo-gauge is an interface-skew monitor IP for IHP SG13G2. It turns the width difference between a data-path pulse and a clock-path pulse into a code with a 37.5 ps LSB, from -40 to 125 C and 1.08 to 1.32 V, so that a low-cost tester or an in-field self-test can read DDR setup and hold margin without strobe scanning.
+
+A pulse converter turns each START/STOP edge pair into one pulse, a pulse-to-voltage converter charges a 1 pF cap_cmim with about 185 uA for the pulse's width, and a 4-bit flash reads the held voltage against a 16-segment rppd sub-ladder. Instead of buying resolution with more comparators, the sub-ladder spans only two coarse segments and is slid along a coarse rppd string in eight windows. A 3-step binary search against a known reference pulse places the window, after which the reference, the data pulse and the clock pulse are converted in that window, and the skew is the difference of the last two codes. This is the reference-range calibration of "An on-chip test circuit for source-synchronous interface timing, with a calibrated 4-bit flash ADC", section III.D.
+
+```
+ START ──┐                          VBP, VBPC ───────────────────────────────┐
+ STOP  ──┴─► pulse_conv ─UP/UPB─► pvc ─VCAP─► vbuf ─VIN─► flash (15 × comparator) ─T[15:1]─┐
+              ▲ RSTCAP ◄────────── ▲ ▲                        ▲ TAP[15:1]                  │
+ IBIAS ────────────────────────────┘ │           VREF ─► ladder ◄─SEL[7:0]──┐              │
+ CLK ─────────────────────────────── ┴────────────────── controller (SystemVerilog) ◄──────┘
+                                                          └─► codes, SKEW, flags, DONE
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/akimbo.toml` on the schematic (no layout is drawn yet), at the corners of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The whole-circuit rows run every block on transistors with the controller in d_cosim.
+
+RESULTS_TABLE
+
+Rows still open are listed in `signoff/pending`, which CI prints.
+
+## Getting started
+
+The kit, ngspice, xschem, Verilator, Icarus and `signoff` must be on the machine (`PDK_ROOT` defaults to /opt/pdk). Python needs the packages in requirements.txt.
+
+```
+make typ     # the whole monitor at tt: each conversion's window and code, then the results
+make test    # build, pytest, signoff run on every configuration, then the open items
+```
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make skew W1=1.00n W2=1.15n CORNER=ss_cold` | measures a data pulse of W1 against a clock pulse of W2 (then the reverse with the window reused) and prints the skew in ps and in codes; widths must lie in 0.4 to 1.6 ns and the corner must be a locked one |
+| `make corners` | every bench at every locked corner |
+| `make mc` | the comparator offset with 30 fixed-seed mismatch samples at every corner |
+| `make rtl-test` | the controller's directed tests in Icarus and Verilator |
+| `make pex`, `make model`, `make datasheet` | not built yet; they say so and exit non-zero |
+
+## Sign-off
+
+`signoff` is the project's sign-off tool and must be installed. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each row with its reason. The locked corners and limits are in `signoff/akimbo.limits.toml`, an exact copy of the locked file, and `signoff run` compares the two itself.
+
+CI (`.ci/run`) installs what it uses and runs `make test`. CI_TIME
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf schematics: pulse_conv, pvc, vbuf, ladder, comparator |
+| netlist/ | flash, core and monitor in SPICE |
+| rtl/ | search controller and its d_cosim wrapper |
+| benches/ | ngspice decks and the scripts that compute their figures |
+| signoff/ | configuration, the locked limits copy and the pending list |
+| tests/ | pytest for the measurement scripts, controller benches, cases |
+| doc/ | design review table, design notes |
