@@ -13,10 +13,16 @@ W1 ?= 1.00n
 W2 ?= 1.15n
 CORNER ?= tt
 
-.PHONY: all netlists typ skew corners mc test pytest signoff pending pex model datasheet clean
+.PHONY: all netlists schematics typ skew corners mc test pytest signoff pending pex model datasheet clean
 all: netlists cosim
 
 netlists: $(NETLISTS)
+
+# leaf schematics are placed from their device lists and committed
+schematics:
+	@for cell in $(LEAVES); do \
+	  python3 xschem/placement/place.py xschem/placement/$$cell.txt xschem/$$cell.sch || exit 1; \
+	done
 
 # xschem exits 1 with no netlist when ~/.xschem is missing, and several runs in one
 # second can cut a netlist short without an in-memory undo buffer

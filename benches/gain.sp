@@ -1,4 +1,4 @@
-* akimbo-gauge gain: five pulse widths through pulse_conv, pvc and vbuf into the flash
+* akimbo-gauge gain: five pulse widths through the converter into the flash, then a lost STOP
 
 .include ../netlist/flash.spice
 
@@ -14,18 +14,28 @@ xclock CLK clock_pad VDD 0 sg13g2_buf_4
 
 * pulses, START 3 ns after each CLK fall, widths 0.4 to 1.6 ns
 * The first two cycles only reset, so the bias settles from the power-up state.
+* Then two 1.0 ns pulses, a START without STOP at 478 ns that runs VCAP over the range, and one
+* more 1.0 ns pulse. The conversion after the overload is compared with the one at 428 ns,
+* because each conversion leaves the bias a little memory of the width before it.
 vstart start_source 0 pwl(0 0
 + 128n 0 128.1n {vdd} 140n {vdd} 140.1n 0
 + 178n 0 178.1n {vdd} 190n {vdd} 190.1n 0
 + 228n 0 228.1n {vdd} 240n {vdd} 240.1n 0
 + 278n 0 278.1n {vdd} 290n {vdd} 290.1n 0
-+ 328n 0 328.1n {vdd} 340n {vdd} 340.1n 0)
++ 328n 0 328.1n {vdd} 340n {vdd} 340.1n 0
++ 378n 0 378.1n {vdd} 390n {vdd} 390.1n 0
++ 428n 0 428.1n {vdd} 440n {vdd} 440.1n 0
++ 478n 0 478.1n {vdd} 490n {vdd} 490.1n 0
++ 528n 0 528.1n {vdd} 540n {vdd} 540.1n 0)
 vstop stop_source 0 pwl(0 0
 + 128.4n 0 128.5n {vdd} 140n {vdd} 140.1n 0
 + 178.7n 0 178.8n {vdd} 190n {vdd} 190.1n 0
 + 229n 0 229.1n {vdd} 240n {vdd} 240.1n 0
 + 279.3n 0 279.4n {vdd} 290n {vdd} 290.1n 0
-+ 329.6n 0 329.7n {vdd} 340n {vdd} 340.1n 0)
++ 329.6n 0 329.7n {vdd} 340n {vdd} 340.1n 0
++ 379n 0 379.1n {vdd} 390n {vdd} 390.1n 0
++ 429n 0 429.1n {vdd} 440n {vdd} 440.1n 0
++ 529n 0 529.1n {vdd} 540n {vdd} 540.1n 0)
 rstart start_source START 50
 rstop stop_source STOP 50
 
@@ -47,7 +57,7 @@ xflash VIN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 
 .control
 set num_threads=1
 save VIN CLK RSTCAP VDD
-tran 20p 351n
+tran 20p 551n
 
 * hold point 0.5 ns ahead of each CLK rise
 meas tran hold_0p4 find v(VIN) at=149.5n
@@ -55,6 +65,8 @@ meas tran hold_0p7 find v(VIN) at=199.5n
 meas tran hold_1p0 find v(VIN) at=249.5n
 meas tran hold_1p3 find v(VIN) at=299.5n
 meas tran hold_1p6 find v(VIN) at=349.5n
+meas tran hold_reference find v(VIN) at=449.5n
+meas tran hold_overload find v(VIN) at=549.5n
 
 * RSTCAP must rise well after the decision at the CLK rise
 let half = v(VDD)[0] / 2
@@ -65,12 +77,14 @@ let hold_mv_0p7 = hold_0p7 * 1e3
 let hold_mv_1p0 = hold_1p0 * 1e3
 let hold_mv_1p3 = hold_1p3 * 1e3
 let hold_mv_1p6 = hold_1p6 * 1e3
+let overload_error_mv = (hold_overload - hold_reference) * 1e3
 let rstcap_margin_ns = rstcap_delay * 1e9
 echo "hold_mv_0p4 = $&hold_mv_0p4"
 echo "hold_mv_0p7 = $&hold_mv_0p7"
 echo "hold_mv_1p0 = $&hold_mv_1p0"
 echo "hold_mv_1p3 = $&hold_mv_1p3"
 echo "hold_mv_1p6 = $&hold_mv_1p6"
+echo "overload_error_mv = $&overload_error_mv"
 echo "rstcap_margin_ns = $&rstcap_margin_ns"
 .endc
 

@@ -11,6 +11,7 @@ C {opin.sym} -400 120 0 0 {name=p4 lab=UP}
 C {opin.sym} -400 160 0 0 {name=p5 lab=UPB}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=VSS}
+T {Placed by xschem/placement/place.py from pulse_conv.txt; edit the list, not this file} -400 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MPSA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=0.34p as=0.34p pd=2.68u ps=2.68u}
 C {lab_pin.sym} 120 30 0 1 {name=l1 sig_type=std_logic lab=SA1}

@@ -9,6 +9,7 @@ C {opin.sym} -400 40 0 0 {name=p2 lab=VOUT}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=VBP}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=VSS}
+T {Placed by xschem/placement/place.py from vbuf.txt; edit the list, not this file} -400 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MT1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.36p as=1.36p pd=8.68u ps=8.68u}
 C {lab_pin.sym} 120 30 0 1 {name=l1 sig_type=std_logic lab=NT}
