@@ -26,17 +26,17 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - A sub-ladder hung across the string settles in 7.5 to 19 ns and takes 85 to 110 fC of kick each conversion. A 0.81 ns reference lands in the wrong window and a 150 ps pair reads 2 or 6 codes.
      - serious
      - The sub-ladder is slid in series between a lower and an upper chain, a cap_cmim sits on every tap, and settling is budgeted at 20 ns after a move and 15 ns after a kick.
-     - monitor bench, ladder bench (settle_move_ns, settle_kick_ns)
+     - monitor bench at every corner in CI; ladder bench (settle_move_ns, settle_kick_ns) in make corners, outside CI, because no locked row uses it
    * - R4
      - RSTCAP left the controller through one buffer and reached the reset switch with or before the latch clock, so codes read 0 or lost a corner-dependent amount.
      - serious
      - RSTCAP is made in the pvc from CLK and CLK delayed by at least 3 ns at ff_cold. Latches evaluate while CLK is high and the controller samples on the falling edge.
-     - monitor bench at every corner, rstcap_margin_ns in the gain bench
+     - monitor bench at every corner; rstcap_margin_ns printed by the gain and monitor benches
    * - R5
      - The pulse converter's latch had no reset. Powered up set, SEARCH1 charges until the reference's STOP and SKEW reads 0 (tt) or 75 ps (ff_cold).
      - serious
      - RSTCAP is a third input of the reset NOR.
-     - monitor bench, which starts with that latch set by a lone START edge
+     - monitor bench, which starts the measurement with that latch set by a lone START edge; overload_error_mv in the gain bench
    * - R6
      - A flag at t = 16 never fires. A missing reference ends the search at k = 0 and SKEW reads 0 with no flag. CODE[5:0] can't hold 8k + t at k = 7, and the bubble rule dropped a valid t = 1.
      - serious

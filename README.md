@@ -17,7 +17,23 @@ A pulse converter turns each START/STOP edge pair into one pulse, a pulse-to-vol
 
 Every figure below comes from `signoff run signoff/akimbo.toml` on the schematic (no layout is drawn yet), at the corners of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The whole-circuit rows run every block on transistors with the controller in d_cosim.
 
-RESULTS_TABLE
+| Row | Limit | Result | Where | Source |
+|---|---|---|---|---|
+| Conversion gain, each segment of 0.4 to 1.6 ns | 0.16 to 0.21 mV/ps | 0.162 to 0.204 mV/ps (0.181 to 0.184 at tt) | every corner, worst at ss_cold | schematic |
+| 150 ps skew error, typical | 45 ps or less | 0 ps (SKEW reads +4 and -4) | tt | schematic, whole circuit |
+| 150 ps skew error, every corner | 65 ps or less | 37.5 ps (SKEW reads 3) | worst at ss_hot and ff_cold | schematic, whole circuit |
+| Comparator offset sigma, 30 fixed-seed samples | 2 mV or less | 1.03 to 1.11 mV | every corner, worst at ss_cold | schematic |
+| Time noise, estimate from .noise | 5 ps rms or less | 2.65 ps | ss_hot | schematic |
+| Time noise, stretch | 3 ps rms or less | 2.65 ps | ss_hot | schematic |
+| Power of a whole measurement at 20 MHz | 1.2 mW or less | 0.92 mW | tt | schematic, whole circuit |
+| vbuf phase margin with the flash as load | 60 deg or more | 68.6 to 77.7 deg | every corner, worst at ff_cold | schematic |
+| Controller bench mismatches | 0 | 0 of 623 checks | Verilator | RTL |
+| Outputs unknown after reset | 0 | 0 | Icarus | RTL |
+| Skew error at 3 sigma, 1000 mismatch draws | 2 LSB or less | not built yet | | model |
+| Model against transistors, code transitions | 0.5 LSB or less | not built yet | | model |
+| Controller in the stock flow: violations, slack | 0, 0 ns or more | not built yet | | layout |
+
+The power figure covers the supply, VREF and the input drivers over the whole run. The controller runs in d_cosim there, so its own switching is not in the figure. Noise is an estimate from .noise at the hold point, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 Rows still open are listed in `signoff/pending`, which CI prints.
 

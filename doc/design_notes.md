@@ -14,6 +14,14 @@ Design failures met while building the monitor, each with its cause and its fix.
 
 **Budgets missed by vbuf alone.** vbuf's open-loop gain of 185 (164 at ss_hot) gives a gain error of 0.54% (0.6%) against the plan's 0.5%, and its error 18 ns after a 290 mV step is 0.9 mV at tt against 0.7 mV. Both are deterministic and sit inside the measured conversion gain, which meets its row.
 
+**A lost STOP spoiled two conversions.** A lone START left UP high for a whole low phase, so VCAP ran to the rail and the 37-unit charging source went from saturation to zero drain voltage. Its channel charge moved VBP up by about 14 mV, and when RSTCAP released the source VBP fell about 20 mV below normal. VBP is held by the 20 uA diode and carries about 6 pF of gates (vbuf and fifteen preamp tails), so it was still 5.5 mV low at the next pulse, and that conversion read 10.6 mV (1.5 LSB) high at tt and 22 mV high at ss_hot. In the monitor the first search step read t = 6 where the same reference later read t = 4. Runs with the source's gate on an ideal bias removed the error, and an ideal VBPC did not, which placed the cause on VBP. An over-range dump now watches VCAP against one bias unit and pulls the cascode's drain low once VCAP passes the top of the highest window (0.35 V at ff_cold to 0.45 V at ss_cold), so the source and its cascode stay saturated and VCAP stops near 0.5 V. The conversion after an overload now agrees with an undisturbed one within 0.97 mV at every corner (`overload_error_mv` in the gain bench).
+
+**Operating point lost after the dump was added.** VCAP floats at the operating point, and the dump's high-gain sense node made the Newton solve fail at ss_cold. A PMOS holds the sense node high whenever UP is low, which keeps the dump off outside a pulse and gives a solvable operating point at every corner.
+
+**Incomplete reset from the rail at ss_hot.** The 1u/0.5u reset switch left 13 mV on VCAP after clearing it from 1.08 V. It is now 2u/0.5u, which adds about 2.5 mV of charge injection common to every conversion.
+
+**Memory between conversions.** A 1.0 ns conversion that follows a 1.6 ns one reads 1.4 mV (0.2 LSB) higher than one that follows a 0.7 ns one at tt. The cause is the same VBP coupling, through vbuf's tail and the preamp tails while VIN is high. It stays below the skew rows' resolution, but at ss_cold the reused-window reference read t = 8 where the calibration had read t = 9.
+
 ## Comparator
 
 **Preamp gain of 2.8 instead of 6.** The first pair (10u/0.67u) ran in moderate inversion. This PMOS reaches a gm/Id of about 20 at 27 C and 14 to 16 at 125 C, so 0.25 V of load drop gives at most 4 to 5. A 32u/0.21u pair with four fingers keeps the same area, and 24 kOhm loads put the output common mode at 0.30 V.
