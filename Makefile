@@ -45,9 +45,9 @@ typ: all
 # one pulse pair at one corner, checked before anything runs
 skew: all
 	@python3 benches/check_request.py --width $(W1) --width $(W2) --corner $(CORNER) --config $(CONFIG)
-	signoff sim $(CONFIG) monitor --corner $(CORNER) --at data_width=$(W1) --at clock_width=$(W2)
-	@grep -E '^(conversion|at [0-9])' $(MONITOR_RUN)/$(CORNER)/run.log
-	@grep -E '^skew_(ps|code)_first' $(MONITOR_RUN)/$(CORNER)/post.log
+	signoff sim $(CONFIG) monitor --corner $(CORNER) --at data_width=$(W1) --at clock_width=$(W2) --out build/skew
+	@grep -E '^(conversion|at [0-9])' build/skew/spec/monitor/$(CORNER)*/run.log
+	@grep -E '^skew_(ps|code)_first' build/skew/spec/monitor/$(CORNER)*/post.log
 
 corners: all
 	@for bench in gain stability offset noise ladder monitor; do \

@@ -79,6 +79,7 @@ let high = v(VDD)[0] / 2
 echo "logic_high_v = 1"
 
 * each conversion: window from SEL while it is held, t from the comparators after they decide
+set steps = ( search1 search2 search3 ref data clock ref data clock )
 let number = 0
 foreach at_time 210n 260n 310n 360n 410n 460n 560n 610n 660n
   let number = number + 1
@@ -97,7 +98,8 @@ foreach at_time 210n 260n 310n 360n 410n 460n 560n 610n 660n
     end
   end
   let code = 8 * window + count
-  echo "conversion $&number: window $&window, t $&count, code $&code"
+  set index = "$&number"
+  echo "conversion $&number ($steps[$index]): window $&window, t $&count, code $&code"
 end
 
 * SKEW after each DONE
