@@ -68,7 +68,7 @@ meas tran hold_1p6 find v(VIN) at=349.5n
 meas tran hold_reference find v(VIN) at=449.5n
 meas tran hold_overload find v(VIN) at=549.5n
 
-* RSTCAP must rise well after the decision at the CLK rise
+* RSTCAP delay after the CLK rise, at least 3 ns at ff_cold
 let half = v(VDD)[0] / 2
 meas tran rstcap_delay trig v(CLK) val=$&half rise=4 targ v(RSTCAP) val=$&half rise=4
 
@@ -78,14 +78,14 @@ let hold_mv_1p0 = hold_1p0 * 1e3
 let hold_mv_1p3 = hold_1p3 * 1e3
 let hold_mv_1p6 = hold_1p6 * 1e3
 let overload_error_mv = (hold_overload - hold_reference) * 1e3
-let rstcap_margin_ns = rstcap_delay * 1e9
+let rstcap_delay_ns = rstcap_delay * 1e9
 echo "hold_mv_0p4 = $&hold_mv_0p4"
 echo "hold_mv_0p7 = $&hold_mv_0p7"
 echo "hold_mv_1p0 = $&hold_mv_1p0"
 echo "hold_mv_1p3 = $&hold_mv_1p3"
 echo "hold_mv_1p6 = $&hold_mv_1p6"
 echo "overload_error_mv = $&overload_error_mv"
-echo "rstcap_margin_ns = $&rstcap_margin_ns"
+echo "rstcap_delay_ns = $&rstcap_delay_ns"
 .endc
 
 .end

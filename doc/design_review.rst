@@ -31,7 +31,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - RSTCAP left the controller through one buffer and reached the reset switch with or before the latch clock, so codes read 0 or lost a corner-dependent amount.
      - serious
      - RSTCAP is made in the pvc from CLK and CLK delayed by at least 3 ns at ff_cold. Latches evaluate while CLK is high and the controller samples on the falling edge.
-     - monitor bench at every corner; rstcap_margin_ns printed by the gain and monitor benches
+     - monitor bench at every corner; rstcap_delay_ns (CLK rise to RSTCAP) printed by the gain bench and rstcap_margin_ns (decision to RSTCAP) by the monitor bench
    * - R5
      - The pulse converter's latch had no reset. Powered up set, SEARCH1 charges until the reference's STOP and SKEW reads 0 (tt) or 75 ps (ff_cold).
      - serious

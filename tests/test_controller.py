@@ -1,5 +1,6 @@
 """Directed tests of the search controller in Icarus and Verilator."""
 
+import os
 import re
 import shutil
 import subprocess
@@ -59,10 +60,14 @@ def icarus(sources, workdir):
     return run([tool("vvp"), "-n", image], workdir)
 
 
-def verilator(sources, top, workdir):
-    run([tool("verilator"), "--binary", "--timing", "-Wno-fatal", "--timescale", "1ns/1ps",
-         "--top-module", top, "--Mdir", workdir / "obj", *sources], workdir, timeout=600)
-    return run([workdir / "obj" / f"V{top}"], workdir)
+def signoff_bench(mode, workdir):
+    """The command that signoff runs for the controller rows, in a folder of its own."""
+    tool("verilator" if mode == "bench" else "iverilog")
+    result = subprocess.run(["bash", ROOT / "benches" / "controller.sh", mode], cwd=ROOT, capture_output=True,
+                            text=True, timeout=600, env={**os.environ, "SIGNOFF_DIR": str(workdir)})
+    if result.returncode != 0:
+        pytest.fail(f"controller.sh {mode} failed:\n{result.stdout[-3000:]}\n{result.stderr[-3000:]}")
+    return result.stdout
 
 
 def figure(output, name):
@@ -86,13 +91,13 @@ def test_directed_icarus(tmp_path):
 
 
 def test_directed_verilator(tmp_path):
-    output = verilator([CONTROLLER, BENCH], "tb_controller", tmp_path)
+    output = signoff_bench("bench", tmp_path)
     assert_all_pass(output, CASES)
     assert figure(output, "failures") == 0
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):
-    output = icarus([CONTROLLER, RESET_BENCH], tmp_path)
+    output = signoff_bench("reset", tmp_path)
     assert_all_pass(output, RESET_CASES)
     assert figure(output, "unknown_outputs") == 0
 
