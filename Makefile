@@ -13,16 +13,15 @@ W1 ?= 1.00n
 W2 ?= 1.15n
 CORNER ?= tt
 
-.PHONY: all netlists schematics typ skew corners mc test pytest signoff pending pex model datasheet clean
+.PHONY: all netlists typ skew corners mc test pytest signoff pending pex model datasheet clean
 all: netlists cosim
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/core/core.spice
 
-# leaf schematics are placed from their device lists and committed
-schematics:
-	@for cell in $(LEAVES); do \
-	  python3 xschem/placement/place.py xschem/placement/$$cell.txt xschem/$$cell.sch || exit 1; \
-	done
+# core with its three leaves in one file, the schematic that the drawn core is checked against
+build/core/core.spice: netlist/core.spice build/xschem/pvc.spice build/xschem/vbuf.spice build/xschem/ladder.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
 
 # xschem exits 1 with no netlist when ~/.xschem is missing, and several runs in one
 # second can cut a netlist short without an in-memory undo buffer

@@ -1,5 +1,6 @@
 * akimbo-gauge gain: five pulse widths through the converter into the flash, then a lost STOP
 
+.include ../netlist/core.spice
 .include ../netlist/flash.spice
 
 * supply and bias
@@ -17,6 +18,7 @@ xclock CLK clock_pad VDD 0 sg13g2_buf_4
 * Then two 1.0 ns pulses, a START without STOP at 478 ns that runs VCAP over the range, and one
 * more 1.0 ns pulse. The conversion after the overload is compared with the one at 428 ns,
 * because each conversion leaves the bias a little memory of the width before it.
+* The last cycle has no START at all, as a dead pulse path would give.
 vstart start_source 0 pwl(0 0
 + 128n 0 128.1n {vdd} 140n {vdd} 140.1n 0
 + 178n 0 178.1n {vdd} 190n {vdd} 190.1n 0
@@ -39,16 +41,12 @@ vstop stop_source 0 pwl(0 0
 rstart start_source START 50
 rstop stop_source STOP 50
 
-* converter
-xconv START STOP RSTCAP UP UPB VDD 0 pulse_conv
-xpvc UP UPB CLK RSTCAP VCAP VBP VBPC VDD 0 pvc
-xbuf VCAP VIN VBP VDD 0 vbuf
-
-* ladder at window 2, VREF 0.5 V through 100 Ohm
+* converter, and the ladder at window 2 with VREF 0.5 V through 100 Ohm
 vref vref_source 0 0.5
 rref vref_source VREF 100
-xladder VREF 0 0 VDD 0 0 0 0 0
-+ TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 VDD 0 ladder
+xconv START STOP RSTCAP UP UPB VDD 0 pulse_conv
+xcore UP UPB CLK RSTCAP VCAP VIN VBP VBPC VREF 0 0 VDD 0 0 0 0 0
++ TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 VDD 0 core
 
 * flash as the load of vbuf
 xflash VIN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15
@@ -56,8 +54,8 @@ xflash VIN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 
 
 .control
 set num_threads=1
-save VIN CLK RSTCAP VDD
-tran 20p 551n
+save VIN CLK RSTCAP VDD TAP1 TAP9
+tran 20p 601n
 
 * hold point 0.5 ns ahead of each CLK rise
 meas tran hold_0p4 find v(VIN) at=149.5n
@@ -67,6 +65,9 @@ meas tran hold_1p3 find v(VIN) at=299.5n
 meas tran hold_1p6 find v(VIN) at=349.5n
 meas tran hold_reference find v(VIN) at=449.5n
 meas tran hold_overload find v(VIN) at=549.5n
+meas tran hold_empty find v(VIN) at=599.5n
+meas tran tap9_empty find v(TAP9) at=599.5n
+meas tran tap1_empty find v(TAP1) at=599.5n
 
 * RSTCAP delay after the CLK rise, at least 3 ns at ff_cold
 let half = v(VDD)[0] / 2
@@ -79,6 +80,10 @@ let hold_mv_1p3 = hold_1p3 * 1e3
 let hold_mv_1p6 = hold_1p6 * 1e3
 let overload_error_mv = (hold_overload - hold_reference) * 1e3
 let rstcap_delay_ns = rstcap_delay * 1e9
+
+* empty cap against one coarse segment q, which is TAP9 - TAP1 in any window
+let empty_level_q = hold_empty / (tap9_empty - tap1_empty)
+let empty_level_mv = hold_empty * 1e3
 echo "hold_mv_0p4 = $&hold_mv_0p4"
 echo "hold_mv_0p7 = $&hold_mv_0p7"
 echo "hold_mv_1p0 = $&hold_mv_1p0"
@@ -86,6 +91,8 @@ echo "hold_mv_1p3 = $&hold_mv_1p3"
 echo "hold_mv_1p6 = $&hold_mv_1p6"
 echo "overload_error_mv = $&overload_error_mv"
 echo "rstcap_delay_ns = $&rstcap_delay_ns"
+echo "empty_level_mv = $&empty_level_mv"
+echo "empty_level_q = $&empty_level_q"
 .endc
 
 .end

@@ -6,11 +6,7 @@ vss vss 0 0
 vref vref_source 0 0.5
 rref vref_source vref 100
 
-* preamp bias as pvc makes it, 20 uA into four units
-xmbias1 vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmbias2 vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmbias3 vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmbias4 vbp vbp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* preamp bias from the core's reference, 20 uA
 ibias vbp 0 20u
 rbias vbp 0 10meg
 
@@ -50,8 +46,10 @@ rclk clk_source clk 50
 vin vin_source 0 0.217
 rin vin_source vin 200
 
-xladder vref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-+ tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vdd vss ladder
+* The core's own buffer output is left open, since the source above stands in for it.
+* Its converter idles with UP low and CLK low.
+xcore 0 vdd 0 rstcap vcap vbuf_out vbp vbpc vref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vdd vss core
 xflash vin tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 clk vbp
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vdd vss flash
 
@@ -72,6 +70,7 @@ xtbuf13 tq13 t13 vdd vss sg13g2_buf_1
 xtbuf14 tq14 t14 vdd vss sg13g2_buf_1
 xtbuf15 tq15 t15 vdd vss sg13g2_buf_1
 
+.include ../netlist/core.spice
 .include ../netlist/flash.spice
 
 .control

@@ -1,5 +1,6 @@
 * akimbo-gauge noise: hold-point noise at the flash input, source charge noise and this corner's gain
 
+.include ../netlist/core.spice
 .include ../netlist/flash.spice
 
 .param hold_level=0.15
@@ -13,22 +14,22 @@ vref vref_source 0 0.5
 * its noise lies below the band. The reset switch's kT/C is added from C and T.
 ibias VBP 0 20u
 rbias VBP 0 10meg
-xpvc 0 VDD 0 RSTCAP VCAP VBP VBPC VDD 0 pvc
 vhold hold_source 0 {hold_level}
 rhold hold_source VCAP 100meg
-xbuf VCAP VBUF VBP VDD 0 vbuf
 vprobe VIN VBUF dc 0 ac 1
 rref vref_source VREF 100
-xladder VREF 0 0 VDD 0 0 0 0 0
-+ TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 VDD 0 ladder
+xcore 0 VDD 0 RSTCAP VCAP VBUF VBP VBPC VREF 0 0 VDD 0 0 0 0 0
++ TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 VDD 0 core
 xflash VIN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15
 + 0 VBP T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VDD 0 flash
 
 * charging source, steered into a cap held at the hold level
-* The CCVS turns the source current into a noiseless voltage, 1 V per A.
+* The CCVS turns the source current into a noiseless voltage, 1 V per A. This core's
+* ladder has no reference, so it draws nothing and adds no noise.
 isource_bias SVBP 0 20u
 rsource_bias SVBP 0 10meg
-xsource VDD 0 0 SRSTCAP SVCAP SVBP SVBPC VDD 0 pvc
+xsource VDD 0 0 SRSTCAP SVCAP SVBUF SVBP SVBPC 0 0 0 0 0 0 0 0 0
++ STAP1 STAP2 STAP3 STAP4 STAP5 STAP6 STAP7 STAP8 STAP9 STAP10 STAP11 STAP12 STAP13 STAP14 STAP15 VDD 0 core
 vsense SVCAP sense_level 0
 vsense_level sense_level 0 dc {hold_level} ac 1
 hsense source_current 0 vsense 1
@@ -48,11 +49,9 @@ vstop stop_source 0 pwl(0 0
 rstart start_source CSTART 50
 rstop stop_source CSTOP 50
 xconv CSTART CSTOP CRSTCAP CUP CUPB VDD 0 pulse_conv
-xconv_pvc CUP CUPB CCLK CRSTCAP CVCAP CVBP CVBPC VDD 0 pvc
-xconv_buf CVCAP CVIN CVBP VDD 0 vbuf
 rconv_ref vref_source CVREF 100
-xconv_ladder CVREF 0 0 VDD 0 0 0 0 0
-+ CTAP1 CTAP2 CTAP3 CTAP4 CTAP5 CTAP6 CTAP7 CTAP8 CTAP9 CTAP10 CTAP11 CTAP12 CTAP13 CTAP14 CTAP15 VDD 0 ladder
+xconv_core CUP CUPB CCLK CRSTCAP CVCAP CVIN CVBP CVBPC CVREF 0 0 VDD 0 0 0 0 0
++ CTAP1 CTAP2 CTAP3 CTAP4 CTAP5 CTAP6 CTAP7 CTAP8 CTAP9 CTAP10 CTAP11 CTAP12 CTAP13 CTAP14 CTAP15 VDD 0 core
 xconv_flash CVIN CTAP1 CTAP2 CTAP3 CTAP4 CTAP5 CTAP6 CTAP7 CTAP8 CTAP9 CTAP10 CTAP11 CTAP12 CTAP13 CTAP14 CTAP15
 + CCLK CVBP CT1 CT2 CT3 CT4 CT5 CT6 CT7 CT8 CT9 CT10 CT11 CT12 CT13 CT14 CT15 VDD 0 flash
 

@@ -1,26 +1,25 @@
 * akimbo-gauge stability: vbuf loop gain with the flash as load
 
+.include ../netlist/core.spice
 .include ../netlist/flash.spice
 
 .param vcap_level=0.29 window=5
 
-* supply and bias, pvc holds the VBP reference and keeps its cap in reset
+* supply and bias
 vsupply VDD 0 {vdd}
 ibias VBP 0 20u
 rbias VBP 0 10meg
-xpvc 0 VDD VDD RSTCAP VCAP_IDLE VBP VBPC VDD 0 pvc
 
-* vbuf driven at the hold level
+* vbuf driven at the hold level through the core's VCAP port, CLK low keeps the reset off
 vin VCAP 0 dc {vcap_level} ac 1
-xbuf VCAP VIN VBP VDD 0 vbuf
 
 * ladder, window 2 or window 5 so that the output sits among the taps
 vref vref_source 0 0.5
 rref vref_source VREF 100
 vsel2 SEL2 0 {window == 2 ? vdd : 0}
 vsel5 SEL5 0 {window == 5 ? vdd : 0}
-xladder VREF 0 0 SEL2 0 0 SEL5 0 0
-+ TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 VDD 0 ladder
+xcore 0 VDD 0 RSTCAP VCAP VIN VBP VBPC VREF 0 0 SEL2 0 0 SEL5 0 0
++ TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 VDD 0 core
 
 * flash with CLK low, so the preamps run and the latches sit in reset
 xflash VIN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15

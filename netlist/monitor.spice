@@ -12,7 +12,7 @@ xclkin CLKI CLK VDD VSS sg13g2_buf_4
 
 * front end
 xconv START STOP RSTCAP UP UPB VDD VSS pulse_conv
-xcore UP UPB CLKI RSTCAP VIN IBIAS VBPC VREF
+xcore UP UPB CLKI RSTCAP VCAP VIN IBIAS VBPC VREF
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
 + TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15
 + VDD VSS core
