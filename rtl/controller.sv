@@ -6,6 +6,7 @@
 // reports each as 8k + t. With CAL low the search is skipped and the last window is reused.
 // Every state lasts one clock period: on a falling edge the controller samples T, which the
 // comparators decided at the rising edge before, and sets SEL and PHASE for the next low phase.
+// A measurement starts on a rising edge of GO, and the results and DONE hold until the next one.
 
 module controller (
     input  logic        CLK,
@@ -39,18 +40,23 @@ module controller (
     localparam logic [1:0] PHASE_DATA = 2'd2;
     localparam logic [1:0] PHASE_CLOCK = 2'd3;
 
-    // start request, taken on the rising edge
-    logic go_seen, cal_seen;
+    // start request: GO low at one rising edge and high at the next
+    // GO counts as low while RST_N is low, so a GO held high through reset starts once.
+    logic go_seen, go_before, cal_seen, start;
 
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            go_seen  <= 1'b0;
-            cal_seen <= 1'b0;
+            go_seen   <= 1'b0;
+            go_before <= 1'b0;
+            cal_seen  <= 1'b0;
         end else begin
-            go_seen  <= GO;
-            cal_seen <= CAL;
+            go_seen   <= GO;
+            go_before <= go_seen;
+            cal_seen  <= CAL;
         end
     end
+
+    assign start = go_seen && !go_before;
 
     // thermometer count, T[0] = 1 and T[16] = 0
     logic [16:0] therm;
@@ -91,10 +97,10 @@ module controller (
         window_next = window;
         case (state)
             IDLE: begin
-                if (go_seen && cal_seen) begin
+                if (start && cal_seen) begin
                     state_next  = SEARCH1;
                     window_next = 3'd4;
-                end else if (go_seen) begin
+                end else if (start) begin
                     state_next  = REF;
                 end
             end
@@ -149,15 +155,18 @@ module controller (
         end else begin
             case (state)
                 IDLE: begin
-                    if (go_seen) begin
+                    if (start) begin
                         RANGE_ERR <= 1'b0;
                         CAL_ERR   <= 1'b0;
                         DONE      <= 1'b0;
                     end
                 end
+                // The search reads comparator 4 alone, so offsets and noise at its threshold
+                // can leave a usable window with t = 3 or 12. Window 0 means a dead pulse path,
+                // because every legal reference gives more than 2q.
                 REF: begin
                     CODE_REF <= code;
-                    CAL_ERR  <= (count < 4'd4) || (count > 4'd11);
+                    CAL_ERR  <= (count < 4'd3) || (count > 4'd12) || (window == 3'd0);
                 end
                 DATA: begin
                     CODE_DATA <= code;

@@ -27,6 +27,11 @@ CASES = [
     "bubble at T10 ignored",
     "bubble at T15 ignored",
     "t = 1 kept",
+    "offsets at the window boundary leave CAL_ERR low",
+    "no pulses at all gives CAL_ERR",
+    "good window before a dead path",
+    "no pulses with the window reused gives both flags",
+    "GO held high for 20 periods keeps DONE",
 ]
 
 RESET_CASES = [
@@ -110,6 +115,9 @@ MUTANTS = {
     "under-range flag": ("assign out_of_range = (count == 4'd0) || (count == 4'd15);",
                          "assign out_of_range = (count == 4'd15);"),
     "second search step": ("window_next = {above, 2'b10};", "window_next = {above, 2'b01};"),
+    "GO taken as a level": ("assign start = go_seen && !go_before;", "assign start = go_seen;"),
+    "CAL_ERR at t 4 to 11": ("(count < 4'd3) || (count > 4'd12)", "(count < 4'd4) || (count > 4'd11)"),
+    "window 0 not flagged": (" || (window == 3'd0);", ";"),
 }
 
 

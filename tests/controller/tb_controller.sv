@@ -23,8 +23,15 @@ module tb_controller;
     end
 
     // Flash model. Pulse heights are in LSB (q = 8 LSB), so tap j of window k sits at
-    // 8k + j. The comparators decide on the rising edge and hold until the next one.
+    // 8k + j plus that comparator's offset. The comparators decide on the rising edge and
+    // hold until the next one.
+    localparam real LSB_MV = 6.85;
     real height_ref = 0.0, height_data = 0.0, height_clock = 0.0;
+    real offset [1:15];
+
+    initial
+        for (int j = 1; j <= 15; j++)
+            offset[j] = 0.0;
     logic        stuck_high = 1'b0;
     logic [15:1] bubble = '0;
 
@@ -40,7 +47,7 @@ module tb_controller;
     function automatic logic [15:1] flash(input real height, input int k);
         logic [15:1] t;
         for (int j = 1; j <= 15; j++)
-            t[j] = height > real'(8 * k + j);
+            t[j] = height > real'(8 * k + j) + offset[j];
         return t;
     endfunction
 
@@ -141,7 +148,7 @@ module tb_controller;
         check({name, " CODE_DATA"}, CODE_DATA, code_data);
         check({name, " CODE_CLOCK"}, CODE_CLOCK, code_clock);
         check({name, " SKEW"}, $signed(SKEW), skew);
-        check({name, " CAL_ERR"}, CAL_ERR, (t_ref < 4 || t_ref > 11) ? 1 : 0);
+        check({name, " CAL_ERR"}, CAL_ERR, (t_ref < 3 || t_ref > 12 || k == 0) ? 1 : 0);
         check({name, " RANGE_ERR"}, RANGE_ERR,
               (t_data == 0 || t_data == 15 || t_clock == 0 || t_clock == 15) ? 1 : 0);
         check({name, " window"}, window_of(SEL), k);
@@ -240,6 +247,77 @@ module tb_controller;
         measure("bubble at T15 ignored", 1'b1, 29.5, 28.5, 30.5, 3);
         bubble = '0;
         measure("t = 1 kept", 1'b1, 29.5, 25.5, 30.5, 3);
+
+        // Comparator 4 at +2 mV and comparator 12 at -2 mV, reference at 3.5 q: the search
+        // ends in window 2 and REF reads t = 12, a usable window.
+        offset[4] = 2.0 / LSB_MV;
+        offset[12] = -2.0 / LSB_MV;
+        measure("offsets at the window boundary leave CAL_ERR low", 1'b1, 28.0, 26.2, 30.2, 2);
+        check("offsets at the window boundary t_ref", CODE_REF, 8 * 2 + 12);
+        for (int j = 1; j <= 15; j++)
+            offset[j] = 0.0;
+
+        // A dead pulse path leaves the cap at vbuf's offset, about 0.93 q. The search ends in
+        // window 0, where that level reads t = 7 for every pulse, so CAL_ERR must flag it.
+        previous = failures;
+        height_ref = 7.4;
+        height_data = 7.4;
+        height_clock = 7.4;
+        start(1'b1);
+        wait_done();
+        check("no pulses window", window_of(SEL), 0);
+        check("no pulses CODE_DATA", CODE_DATA, 7);
+        check("no pulses SKEW", SKEW, 0);
+        check("no pulses CAL_ERR", CAL_ERR, 1);
+        verdict("no pulses at all gives CAL_ERR", previous);
+
+        // the same dead path with a good window reused reads t = 0
+        measure("good window before a dead path", 1'b1, 29.5, 27.5, 31.5, 3);
+        previous = failures;
+        height_ref = 7.4;
+        height_data = 7.4;
+        height_clock = 7.4;
+        start(1'b0);
+        wait_done();
+        check("no pulses in window 3 CODE_REF", CODE_REF, 24);
+        check("no pulses in window 3 RANGE_ERR", RANGE_ERR, 1);
+        check("no pulses in window 3 CAL_ERR", CAL_ERR, 1);
+        verdict("no pulses with the window reused gives both flags", previous);
+
+        // GO held high for 20 periods starts one measurement, whose results stay
+        previous = failures;
+        height_ref = 29.5;
+        height_data = 27.5;
+        height_clock = 31.5;
+        @(negedge CLK);
+        #5 GO = 1'b1;
+        CAL = 1'b1;
+        begin : held_go
+            int done_cycles, drops, starts;
+            logic done_before;
+            done_cycles = 0;
+            drops = 0;
+            starts = 0;
+            done_before = 1'b0;
+            for (int cycle = 0; cycle < 20; cycle++) begin
+                @(negedge CLK);
+                #1;
+                if (done_before && !DONE)
+                    drops++;
+                if (DONE)
+                    done_cycles++;
+                if (PHASE == 2'd1 && window_of(SEL) == 4)
+                    starts++;
+                done_before = DONE;
+            end
+            check("GO held high DONE drops", drops, 0);
+            check("GO held high searches", starts, 1);
+            check("GO held high DONE at the end", DONE, 1);
+            check("GO held high periods with DONE", done_cycles, 14);
+            check("GO held high SKEW", $signed(SKEW), 4);
+        end
+        GO = 1'b0;
+        verdict("GO held high for 20 periods keeps DONE", previous);
 
         check("SEL one-hot throughout", sel_errors, 0);
 
