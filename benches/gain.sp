@@ -55,7 +55,7 @@ xflash VIN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 
 .control
 set num_threads=1
 save VIN CLK RSTCAP VDD TAP1 TAP9
-tran 20p 601n
+tran 20p 601n 0 100p
 
 * hold point 0.5 ns ahead of each CLK rise
 meas tran hold_0p4 find v(VIN) at=149.5n

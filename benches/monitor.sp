@@ -73,7 +73,7 @@ save xmon.clki xmon.rstcap xmon.xflash.xcmp4.lo_p xmon.xflash.xcmp4.lo_n
 save xmon.sel0 xmon.sel1 xmon.sel2 xmon.sel3 xmon.sel4 xmon.sel5 xmon.sel6 xmon.sel7
 save xmon.t1 xmon.t2 xmon.t3 xmon.t4 xmon.t5 xmon.t6 xmon.t7 xmon.t8
 save xmon.t9 xmon.t10 xmon.t11 xmon.t12 xmon.t13 xmon.t14 xmon.t15
-tran 20p 682n
+tran 20p 682n 0 100p
 
 let high = v(VDD)[0] / 2
 echo "logic_high_v = 1"

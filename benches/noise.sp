@@ -105,7 +105,7 @@ set source_density = "$&density"
 
 * conversion gain from 0.7 and 1.3 ns pulses, 0.5 ns before each decision
 save CVIN
-tran 20p 200n
+tran 20p 200n 0 100p
 meas tran hold_short find v(CVIN) at=149.5n
 meas tran hold_long find v(CVIN) at=199.5n
 

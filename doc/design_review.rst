@@ -40,7 +40,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R6
      - A flag at t = 16 never fires. A missing reference ends the search at k = 0 and SKEW reads 0 with no flag. CODE[5:0] can't hold 8k + t at k = 7, and the bubble rule dropped a valid t = 1.
      - serious
-     - RANGE_ERR on t = 0 or 15, CAL_ERR for a reference t outside 4 to 11, 7-bit codes, T[0] = 1 and T[16] = 0 in the encoder, reference midway between the two pulses.
+     - RANGE_ERR on t = 0 or 15, CAL_ERR for a reference t outside 4 to 11 (widened to 3 to 12 by R12), 7-bit codes, T[0] = 1 and T[16] = 0 in the encoder, reference midway between the two pulses.
      - controller directed tests (missing reference, over-range pulse, stuck-high code, lone one)
    * - R7
      - Mean plus 3 sigma of an integer error reaches 1.95 to 2.26 LSB when a pulse sits on a code transition, because rounding dominates the standard deviation.
@@ -67,3 +67,48 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - minor
      - Tap caps bring it to about 0.1 mV. The estimate is 3 ps.
      - noise bench
+
+Second round
+------------
+
+After the first cut was built, the plan was read again by hand, with the first cut's schematic results beside it. Two cases came from a second reading of the plan and specification. Each finding was fixed in the plan and then in the design. No limit changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The search reads comparator 4 alone, and REF reads all fifteen. With comparator 4 at +2 mV, comparator 12 at -2 mV and a 1.051 ns reference (3.5q), the search ends in window 2 and REF reads t = 12, so CAL_ERR was set though the window was usable. The band is about 7% of reference widths. The first cut showed it at ss_hot with t_ref = 3.
+     - serious
+     - CAL_ERR only for a final t_ref below 3 or above 12. RANGE_ERR still guards the data and clock codes, and a 150 ps skew stays inside t = 1 to 14 with t_ref at 3 or 12.
+     - controller bench case with those two offsets and a 3.5q reference; monitor at ss_hot with CAL_ERR low; mutant with the old bounds
+   * - R13
+     - The opening of the plan gave START to the data path and STOP to the clock path. Wired that way the IP converts the same data-to-clock interval twice, and SKEW reads 0 with no flag for a 150 ps skew.
+     - serious
+     - START and STOP are the leading and trailing edges of one path's pulse. The SoC's test wrapper selects the reference, data or clock path as PHASE announces, and that selector sits outside the IP.
+     - README port table, and the datasheet's once it is written
+   * - R14
+     - With no START edge the cap stays empty and the flash input sits at vbuf's offset, about 51 mV (0.93q) at tt. The search ends in window 0, where every conversion reads t = 7, so SKEW = 0 with no flag and DONE rises.
+     - serious
+     - CAL_ERR also when the search ends in window 0, where no legal reference can land because a 0.4 ns pulse gives more than 2q. In any other window an empty cap reads t = 0 and RANGE_ERR.
+     - controller bench cases with no pulses (searched and reused window); gain bench's empty conversion, printing empty_level_q at every corner; mutant without the window-0 term
+   * - R15
+     - Drawn as one block, the core hid VCAP. The noise bench holds VCAP at the hold level and senses the source current into it, and the stability bench drives vbuf's input, so both binding rows lost their benches.
+     - serious
+     - VCAP is a port of core, labelled on the hold cap's top plate. The monitor and gain benches leave it open.
+     - noise and stability rows, which instantiate core
+   * - R16
+     - The model's agreement sweep of 33 conversions over the whole code range steps by 0.47 LSB, so a transition 0.7 LSB off can pass, and the sweep would be the longest CI job.
+     - serious
+     - 33 conversions in 0.1 LSB steps across the three transitions next to the reference code, in parallel decks. The model-moving fault aims at the seeded skew_mismatch row.
+     - model bench, once the model is built; CI's measured run time in the README
+   * - R17
+     - GO was taken as a level. A tester holding GO high until it sees DONE restarts at once, and a read between two measurements returns the old SKEW with RANGE_ERR already cleared.
+     - serious
+     - A measurement starts on a rising edge of GO (low at one rising CLK edge, high at the next), and DONE, the codes and the flags hold until the next rising edge.
+     - controller bench case with GO held high for 20 periods; mutant that takes GO as a level

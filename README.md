@@ -13,6 +13,27 @@ A pulse converter turns each START/STOP edge pair into one pulse, a pulse-to-vol
                                                           └─► codes, SKEW, flags, DONE
 ```
 
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| START, STOP | in | leading and trailing edges of one path's pulse (reference, data or clock), START 2 to 4 ns after CLK falls |
+| CLK | in | 20 MHz, 50% duty |
+| RST_N | in | asynchronous reset of the controller |
+| GO | in | a rising edge (low at one rising CLK edge, high at the next) starts a measurement; GO held high starts nothing more |
+| CAL | in | high with GO: search for the window first; low: reuse the last window |
+| IBIAS | in | 20 uA drawn out of the pin |
+| VREF | in | ladder reference, about 0.5 V |
+| PHASE[1:0] | out | pulse expected in the coming low phase of CLK: 0 none, 1 reference, 2 data, 3 clock |
+| CODE_REF, CODE_DATA, CODE_CLOCK [6:0] | out | 8k + t, with k the window and t the thermometer count |
+| SKEW[5:0] | out | CODE_CLOCK minus CODE_DATA, two's complement, LSB 37.5 ps |
+| RANGE_ERR | out | a data or clock conversion read t = 0 or 15 |
+| CAL_ERR | out | the reference's final t lies outside 3 to 12, or the search ended in window 0 |
+| DONE | out | codes and flags valid, held until the next rising edge of GO |
+| VDD, VSS | | 1.08 to 1.32 V |
+
+START and STOP always frame one pulse from one path. The IP never sees the data and clock paths together: the SoC's test wrapper holds a selector that routes the reference, the data path or the clock path to START and STOP, and it follows PHASE. Wiring the data path to START and the clock path to STOP would convert the same interval twice, and SKEW would read 0 with no flag.
+
 ## Results
 
 Every figure below comes from `signoff run signoff/akimbo.toml` on the schematic (no layout is drawn yet), at the corners of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The whole-circuit rows run every block on transistors with the controller in d_cosim.

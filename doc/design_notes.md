@@ -47,3 +47,15 @@ Design failures met while building the monitor, each with its cause and its fix.
 **vlnggen and SystemVerilog sources.** vlnggen names the library only after an argument ending in `.v`, and ngspice takes `--top-module` as its own option. The build concatenates both sources into `build/rtl/controller_cosim.v` and checks that the library exists, because vlnggen exits 0 when Verilator fails.
 
 **Cosim vectors wider than 31 bits.** ngspice's Verilator shim builds its bit masks with a 32-bit int, so in a 40-bit output bit 35 read 0 and bit 31 read 1. The wrapper splits the outputs into a 19-bit status vector and a 21-bit code vector.
+
+## Simulation step
+
+**Benches capped at the print step.** With `.tran 20p T` and no maximum step, ngspice never steps past 20 ps, so the monitor ran its 682 ns at 20 ps steps. Each bench now names its maximum step, chosen by running it at tt (ss_hot for noise) with several maximum steps on the schematic and comparing its figures with the 20 ps run:
+
+| Bench | Maximum step | Evidence | Wall time, one thread |
+|---|---|---|---|
+| gain | 100 ps | hold levels within 0.1 mV of the 20 ps run (50 ps: 0.15 mV, 200 ps: 0.19 mV), overload_error_mv 0.60 against 0.56, empty_level_q equal to 4 digits | 106 s against 151 s at 50 ps |
+| monitor | 100 ps | every conversion's window and code, SKEW and flags equal at 20, 100 and 200 ps; power 0.9228 against 0.9229 mW | 216 s against 402 s at 20 ps |
+| noise | 100 ps on its transient part | gain_mv_per_ps 0.16524 against 0.16514, time_noise_ps 2.666 against 2.668 | 95 s against 198 s |
+
+The hold levels of the gain bench move by up to 0.2 mV between step settings with no trend, which is the integration's own scatter at reltol=1e-4 and bounds the segment gains' repeatability at about 0.4% for the 0.4 to 0.7 ns segment. The ladder bench already ran at 0.1 ns, and the offset bench's 29 ns decisions are short enough to leave at 20 ps.
