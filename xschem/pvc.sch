@@ -20,7 +20,7 @@ T {cascode bias} 600 -110 0 0 0.4 0.4 {}
 T {charging source and steering} 1220 -110 0 0 0.4 0.4 {}
 T {hold and reset} 1750 -110 0 0 0.4 0.4 {}
 T {over-range dump} 2220 -110 0 0 0.4 0.4 {}
-T {RSTCAP pulse} 3480 -110 0 0 0.4 0.4 {}
+T {RSTCAP from CLK and delayed CLK} 3480 -110 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} -100 40 0 0 {name=CBP model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 N -100 0 -100 10 {lab=VDD}
 N -100 70 -100 170 {lab=VBP}
