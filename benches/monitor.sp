@@ -8,7 +8,9 @@
 .csparam data_width={data_width} clock_width={clock_width}
 
 * supply and bias
-vsupply VDD 0 {vdd}
+* The run starts from zero with uic and a supply ramp, because the whole monitor's operating
+* point does not converge at ss_cold. The bias is up well before the reset ends at 130 ns.
+vsupply VDD 0 pwl(0 0 10n {vdd})
 ibias IBIAS 0 20u
 rbias IBIAS 0 10meg
 vref vref_source 0 0.5
@@ -73,9 +75,9 @@ save xmon.clki xmon.rstcap xmon.xflash.xcmp4.lo_p xmon.xflash.xcmp4.lo_n
 save xmon.sel0 xmon.sel1 xmon.sel2 xmon.sel3 xmon.sel4 xmon.sel5 xmon.sel6 xmon.sel7
 save xmon.t1 xmon.t2 xmon.t3 xmon.t4 xmon.t5 xmon.t6 xmon.t7 xmon.t8
 save xmon.t9 xmon.t10 xmon.t11 xmon.t12 xmon.t13 xmon.t14 xmon.t15
-tran 20p 682n 0 100p
+tran 20p 682n 0 100p uic
 
-let high = v(VDD)[0] / 2
+let high = v(VDD)[length(v(VDD)) - 1] / 2
 echo "logic_high_v = 1"
 
 * each conversion: window from SEL while it is held, t from the comparators after they decide
@@ -151,7 +153,7 @@ meas tran reset_start when v(xmon.rstcap)=$&high rise=5
 let rstcap_margin_ns = (reset_start - decision) * 1e9
 echo "rstcap_margin_ns = $&rstcap_margin_ns"
 
-* power delivered into the IP's pins, whole run
+* power delivered into the IP's pins over both measurements, from GO at 140 ns
 let p_supply = -v(VDD) * i(vsupply)
 let p_ref = -v(VREF) * i(vref)
 let p_clock = -v(CLK) * i(vclock)
@@ -161,7 +163,7 @@ let p_rst = -v(RST_N) * i(vrst)
 let p_go = -v(GO) * i(vgo)
 let p_cal = -v(CAL) * i(vcal)
 foreach source p_supply p_ref p_clock p_start p_stop p_rst p_go p_cal
-  meas tran average avg $source from=0 to=680n
+  meas tran average avg $source from=140n to=680n
   let average_mw = average * 1e3
   echo "source_power_mw = $&average_mw"
 end
