@@ -55,10 +55,20 @@ corners: all
 	  done; \
 	done
 
+# fixed-seed mismatch, outside CI: sample N runs with seed N
+MC_RUNS := build/mc
+MC_MONITOR_CORNERS := tt ss_hot
+
 mc: all
 	@for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 || exit 1; \
+	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 --out $(MC_RUNS)/offset_$$corner || exit 1; \
+	  signoff sim $(CONFIG) ladder --corner $$corner --samples 10 --out $(MC_RUNS)/ladder_$$corner || exit 1; \
 	done
+	@for corner in $(MC_MONITOR_CORNERS); do \
+	  signoff sim $(CONFIG) monitor --corner $$corner --samples 5 --out $(MC_RUNS)/monitor_$$corner || exit 1; \
+	done
+	python3 benches/record_mc.py --offset $(CORNERS:%=$(MC_RUNS)/offset_%) --ladder $(CORNERS:%=$(MC_RUNS)/ladder_%) \
+	  --monitor $(MC_MONITOR_CORNERS:%=$(MC_RUNS)/monitor_%) --output doc/mismatch.md
 
 pytest:
 	python3 -m pytest -q tests

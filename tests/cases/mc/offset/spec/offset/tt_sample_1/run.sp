@@ -1,0 +1,4 @@
+* run at tt
+.lib x
+.option seed=1 method=gear reltol=1e-4
+.include cells.spice
