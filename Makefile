@@ -13,7 +13,7 @@ W1 ?= 1.00n
 W2 ?= 1.15n
 CORNER ?= tt
 
-.PHONY: all netlists typ skew corners mc test pytest signoff pending pex model datasheet clean
+.PHONY: all netlists typ skew corners crossings mc test pytest signoff pending pex model datasheet clean
 all: netlists cosim
 
 netlists: $(NETLISTS) build/core/core.spice
@@ -54,6 +54,12 @@ corners: all
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# block benches at the crossings of process, temperature and supply, outside CI
+# A missed row makes signoff exit 1, and the record still shows it; anything worse stops here.
+crossings: all
+	@signoff run benches/crossings.toml; status=$$?; [ $$status -le 1 ] || exit $$status
+	python3 benches/record_crossings.py build/signoff/crossings/spec --output doc/crossings.md
 
 # fixed-seed mismatch, outside CI: sample N runs with seed N
 MC_RUNS := build/mc
