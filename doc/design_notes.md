@@ -42,9 +42,13 @@ Design failures met while building the monitor, each with its cause and its fix.
 
 **Move settling with 200 fF tap caps.** A move from window 0 to 7 took 17.9 ns at tt, which left no margin for ss_cold. The gate junctions and preamp gates dominate the tap capacitance, so a smaller cap_cmim costs little kick recovery. At about 110 fF the move settles in 15.3 ns at tt and 17.3 ns at ss_hot.
 
+**Window 0's bottom PMOS never conducts.** MPB0 joins SB to VSS with its gate low when window 0 is selected, so its gate-source voltage is zero. The NMOS beside it carries window 0 alone, and the PMOS only adds junction capacitance on SB. It is kept because it matches the other seven gates and the drawn core.
+
 ## Controller and co-simulation
 
 **vlnggen and SystemVerilog sources.** vlnggen names the library only after an argument ending in `.v`, and ngspice takes `--top-module` as its own option. The build concatenates both sources into `build/rtl/controller_cosim.v` and checks that the library exists, because vlnggen exits 0 when Verilator fails.
+
+**CAL_ERR for usable windows, GO as a level, a dead path read as zero skew.** CAL_ERR's bounds of t = 4 to 11 coincided with the search's own comparator-4 threshold, so at ss_hot the calibrated reference read t = 3 and CAL_ERR was set with SKEW inside its row. CAL_ERR now covers t below 3 or above 12, and also a search that ends in window 0, where an empty cap (0.93q at tt, from vbuf's offset) reads t = 7 for every pulse. GO was taken as a level, so a tester holding it high restarted the measurement every four clocks. A measurement now starts on a rising edge of GO, with GO taken as low during reset, and the results hold until the next one. The monitor at ss_hot now reads t_ref = 4, then 3 with the window reused, with CAL_ERR low in both.
 
 **Cosim vectors wider than 31 bits.** ngspice's Verilator shim builds its bit masks with a 32-bit int, so in a 40-bit output bit 35 read 0 and bit 31 read 1. The wrapper splits the outputs into a 19-bit status vector and a 21-bit code vector.
 
@@ -59,3 +63,11 @@ Design failures met while building the monitor, each with its cause and its fix.
 | noise | 100 ps on its transient part | gain_mv_per_ps 0.16524 against 0.16514, time_noise_ps 2.666 against 2.668 | 95 s against 198 s |
 
 The hold levels of the gain bench move by up to 0.2 mV between step settings with no trend, which is the integration's own scatter at reltol=1e-4 and bounds the segment gains' repeatability at about 0.4% for the 0.4 to 0.7 ns segment. The ladder bench already ran at 0.1 ns, and the offset bench's 29 ns decisions are short enough to leave at 20 ps.
+
+**Whole-monitor operating point at ss_cold.** Once the core's estimated wire loads were removed and core became one listed cell, the monitor's operating point failed at ss_cold (gmin and source stepping both failed, then the transient operating point). The same circuit with its elements in another order had converged, so the failure is numerical. The monitor bench now ramps its supply over 10 ns and starts with uic. The pvc's cascode bias charges its 0.6 pF decoupling cap with 5 uA, so the bias needs most of the 130 ns reset to come up, and the early supply power is about half of the later one. The power row is therefore averaged over both measurements, from 140 ns. At tt every conversion's window and code matched the run that started from the operating point, and the power from 200 ns on agreed to 0.1%.
+
+## Schematics
+
+**Leaf schematics drawn by topology.** The five leaves were redrawn by hand in xschem, replacing sheets that a script had written as grids of devices joined by labels. Each redrawn leaf netlists to the same circuit as before: the sorted device lines (names, models, sizes, junction areas) and the subcircuit lines are identical, and netgen reports a unique match against the previous netlists.
+
+**Raw formulas beside resistors and caps.** The kit's rppd and cap_cmim symbols carry a value label written for a newer xschem than the installed 3.4.7, which prints the expression itself, several hundred units long. The devices are turned so that the text runs into empty space. The netlist does not use that label.
