@@ -14,7 +14,7 @@ W2 ?= 1.15n
 CORNER ?= tt
 
 .PHONY: all netlists typ skew corners mc test pytest signoff pending pex model datasheet clean
-all: netlists cosim
+all: netlists cosim build/layout/core.gds
 
 netlists: $(NETLISTS) build/core/core.spice
 
@@ -32,6 +32,7 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.ends' $@ || { echo "netlist of $* is incomplete"; exit 1; }
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 # whole monitor at the typical corner
 MONITOR_RUN = build/signoff/akimbo.sim.monitor/spec/monitor
