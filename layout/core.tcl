@@ -62,19 +62,25 @@ proc place {name generator parameters x y} {
     identify $name
 }
 
-# MOS with its own tap ring; x is the ring's left edge, base its bottom edge
+# MOS without a ring (its group's tap strip serves it); x is its left edge, base
+# the bottom of the tap strip
 proc mos {name type w l nf x base} {
     global core_device
     set pitch [expr {$l + 0.38}]
-    set half [expr {$nf * $pitch / 2.0 + 0.66}]
+    set half [expr {$nf * $pitch / 2.0 + 0.35}]
     set x0 [expr {$x + $half}]
-    set y0 [expr {$base + $w / 2.0 + 0.645}]
-    set parameters [list w $w l $l nf $nf guard 1 topc 1 botc 0 conn_gates 1]
-    # Narrow devices get their source and drain vias below the diffusion,
+    set y0 [expr {$base + 0.8 + $w / 2.0 + 0.095}]
+    set parameters [list w $w l $l nf $nf guard 0 topc 1 botc 0 conn_gates 1]
+    # Narrow and long devices get their source and drain vias below the diffusion,
     # because the kit's vias there come too close to the gate's Metal2.
-    set small [expr {$w < 0.9}]
+    set small [expr {$w < 0.9 || $l >= 0.42}]
     if {$small} {
         lappend parameters viasrc 0 viadrn 0
+    }
+    # At 0.3 um the kit puts the gate contact's Metal1 0.16 um from the diffusion
+    # contacts' (M1.b asks 0.18), so it is moved out by 0.04 um.
+    if {$w < 0.4} {
+        lappend parameters gate_to_polycont 0.26
     }
     place $name sg13g2::sg13_lv_$type $parameters $x0 $y0
     set core_device($name) [dict create type $type w $w l $l nf $nf x0 $x0 y0 $y0 \
@@ -155,7 +161,7 @@ proc sd {name channel even odd} {
         set net [expr {$i % 2 == 0 ? $even : $odd}]
         if {[field $name small]} {
             set bottom [expr {$y0 - $w / 2.0 - 0.225}]
-            rect metal1 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] $y0
+            rect metal1 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$y0 + 0.005}]
             via via1 $x [expr {$bottom + 0.15}]
             to_track $channel $net $x [expr {$bottom + 0.15}]
         } else {
@@ -164,20 +170,29 @@ proc sd {name channel even odd} {
     }
 }
 
-# gate bar up to the channel above
-proc gate {name channel net {dx 0}} {
+# gate bar up to the channel above, over a finger
+proc gate {name channel net} {
+    set dx [expr {[field $name nf] % 2 ? 0 : [field $name pitch] / 2.0}]
     set x [expr {[field $name x0] + $dx}]
     set y [expr {[field $name y0] + [field $name w] / 2.0 + 0.125}]
     to_track $channel $net $x $y
 }
 
-# tap ring (substrate or well) from its left side down to the channel below
-proc ring {name channel net} {
-    set x [expr {[field $name x0] - [field $name half] + 0.15}]
-    set y [field $name y0]
-    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
-    via via1 $x $y
-    to_track $channel $net $x $y
+# tap strip along the bottom of a group (psc in the substrate, nsc in a well),
+# tied down to the channel at both ends
+proc tapstrip {type x1 x2 base channel net} {
+    set diffusion [dict get {psc psd nsc nsd} $type]
+    rect $diffusion [expr {$x1 - 0.1}] [expr {$base - 0.05}] [expr {$x2 + 0.1}] [expr {$base + 0.35}]
+    rect $type $x1 $base $x2 [expr {$base + 0.3}]
+    foreach x [list [expr {$x1 + 0.2}] [expr {$x2 - 0.2}]] {
+        via via1 $x [expr {$base + 0.15}]
+        to_track $channel $net $x [expr {$base + 0.15}]
+    }
+}
+
+# well over a PMOS group and its tap strip
+proc well {x1 x2 base height} {
+    rect nwell [expr {$x1 - 0.4}] [expr {$base - 0.4}] [expr {$x2 + 0.4}] [expr {$base + $height}]
 }
 
 # resistor head (top or bottom) to the channel above or below
@@ -254,9 +269,6 @@ proc port_label {net channel index} {
     port make $index
 }
 
-proc nwell {x1 y1 x2 y2} {
-    rect nwell $x1 $y1 $x2 $y2
-}
 
 # Metal4 riser slots left of the devices, supplies outermost
 set slot_start -5.0
@@ -294,10 +306,10 @@ foreach {name w l nf drain gatenet source} {
 } {
     set x [expr {[mos $name nmos $w $l $nf $x $base] + 0.6}]
     sd $name PC0 $drain $source
-    ring $name PC0 VSS
     set gate_of($name) $gatenet
 }
-set y [expr {$base + 9 + 1.29 + 0.8}]
+tapstrip psc -0.5 [expr {$x - 0.3}] $base PC0 VSS
+set y [expr {$base + 9 + 2.1}]
 set y [channel PC1g $y {NB N1 N2 DUMP OVR CLK CKB DN DNB DLY RSB}]
 foreach name [array names gate_of] {
     gate $name PC1g $gate_of($name)
@@ -323,23 +335,19 @@ for {set i 0} {$i < 45} {incr i} {
     }
     set x [expr {[mos $name pmos 4 1 1 $x $base] + 0.6}]
     sd $name PC1s $drain VDD
-    ring $name PC1s VDD
     set gate_of($name) $gatenet
 }
 set x [expr {[mos xmcas pmos 8 0.4 8 $x $base] + 0.6}]
 sd xmcas PC1s NX CS
-ring xmcas PC1s VDD
 set gate_of(xmcas) VBPC
 foreach name {xmt1 xmt2} {
     set x [expr {[mos $name pmos 4 1 1 $x $base] + 0.6}]
     sd $name PC1s NT VDD
-    ring $name PC1s VDD
     set gate_of($name) VBP
 }
 for {set i 1} {$i <= 10} {incr i} {
     set x [expr {[mos xmo$i pmos 4 1 1 $x $base] + 0.6}]
     sd xmo$i PC1s VIN VDD
-    ring xmo$i PC1s VDD
     set gate_of(xmo$i) VBP
 }
 foreach {name w l drain gatenet} {
@@ -356,11 +364,11 @@ foreach {name w l drain gatenet} {
 } {
     set x [expr {[mos $name pmos $w $l 1 $x $base] + 0.6}]
     sd $name PC1s $drain VDD
-    ring $name PC1s VDD
     set gate_of($name) $gatenet
 }
-nwell [expr {-0.31}] [expr {$base - 0.31}] [expr {$x - 0.6 + 0.31}] [expr {$base + 8 + 1.29 + 0.31}]
-set y [expr {$base + 8 + 1.29 + 0.8}]
+tapstrip nsc -0.5 [expr {$x - 0.3}] $base PC1s VDD
+well -0.5 [expr {$x - 0.3}] $base [expr {8 + 1.9}]
+set y [expr {$base + 8 + 2.1}]
 set y [channel PC2g $y {VDD VBP VBPC UP OVR CLK CKB DN DNB DLY RSB}]
 foreach name [array names gate_of] {
     gate $name PC2g $gate_of($name)
@@ -376,18 +384,17 @@ set x 2.0
 set well_left $x
 set x [expr {[mos xmswc pmos 8 0.13 2 $x $base] + 0.6}]
 sd xmswc PC2s CS VCAP
-ring xmswc PC2s CS
 set x [expr {[mos xmswd pmos 8 0.13 2 $x $base] + 0.6}]
 sd xmswd PC2s CS VSS
-ring xmswd PC2s CS
-nwell [expr {$well_left - 0.31}] [expr {$base - 0.31}] [expr {$x - 0.6 + 0.31}] [expr {$base + 8 + 1.29 + 0.31}]
+tapstrip nsc [expr {$well_left - 0.3}] [expr {$x - 0.3}] $base PC2s CS
+well [expr {$well_left - 0.3}] [expr {$x - 0.3}] $base [expr {8 + 1.9}]
 set x [expr {$x + 2.5}]
+set group_left $x
 set x [expr {[mos xmrst nmos 2 0.5 1 $x $base] + 0.6}]
 sd xmrst PC2s VCAP VSS
-ring xmrst PC2s VSS
 set x [expr {[mos xmovn nmos 1.5 1 1 $x $base] + 0.6}]
 sd xmovn PC2s OVR VSS
-ring xmovn PC2s VSS
+tapstrip psc [expr {$group_left - 0.3}] [expr {$x - 0.3}] $base PC2s VSS
 set x [expr {$x + 2.5}]
 
 # input pair in its own well: A B A A B A between dummies
@@ -401,10 +408,10 @@ foreach unit {dummy a b a a b a dummy} {
         b {sd $name PC2s N2 NT; set gate_of($name) VCAP}
         dummy {sd $name PC2s NT NT; set gate_of($name) NT}
     }
-    ring $name PC2s NT
     incr index
 }
-nwell [expr {$well_left - 0.31}] [expr {$base - 0.31}] [expr {$x - 0.6 + 0.31}] [expr {$base + 2 + 1.29 + 0.31}]
+tapstrip nsc [expr {$well_left - 0.3}] [expr {$x - 0.3}] $base PC2s NT
+well [expr {$well_left - 0.3}] [expr {$x - 0.3}] $base [expr {2 + 1.9}]
 set x [expr {$x + 2.5}]
 
 # zero resistor and the delay resistor in eight series pieces
@@ -499,20 +506,20 @@ for {set k 0} {$k < 8} {incr k} {
     set well_left $x
     set x [expr {[mos xmpi$k pmos 2 0.13 1 $x $base] + 0.6}]
     sd xmpi$k LC1 off$k VDD
-    ring xmpi$k LC1 VDD
     set x [expr {[mos xmpd$k pmos 4 0.13 [expr {2 * $wide}] $x $base] + 0.6}]
     sd xmpd$k LC1 on$k VDD
-    ring xmpd$k LC1 VDD
-    nwell [expr {$well_left - 0.31}] [expr {$base - 0.31}] [expr {$x - 0.6 + 0.31}] [expr {$base + 4 + 1.29 + 0.31}]
+    tapstrip nsc [expr {$well_left - 0.3}] [expr {$x - 0.3}] $base LC1 VDD
+    well [expr {$well_left - 0.3}] [expr {$x - 0.3}] $base [expr {4 + 1.9}]
     set x [expr {$x + 2.5}]
+    set group_left $x
     set x [expr {[mos xmni$k nmos 1 0.13 1 $x $base] + 0.6}]
     sd xmni$k LC1 off$k VSS
-    ring xmni$k LC1 VSS
-    set x [expr {[mos xmnd$k nmos 4 0.13 $wide $x $base] + 2.5}]
+    set x [expr {[mos xmnd$k nmos 4 0.13 $wide $x $base] + 0.6}]
     sd xmnd$k LC1 on$k VSS
-    ring xmnd$k LC1 VSS
+    tapstrip psc [expr {$group_left - 0.3}] [expr {$x - 0.3}] $base LC1 VSS
+    set x [expr {$x + 1.9}]
 }
-set y [expr {$base + 4 + 1.29 + 0.8}]
+set y [expr {$base + 4 + 2.1}]
 set y [channel LC2g $y [concat {SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7} $offs]]
 for {set k 0} {$k < 8} {incr k} {
     gate xmpi$k LC2g SEL$k
@@ -528,15 +535,19 @@ set x 0
 for {set k 0} {$k < 8} {incr k} {
     set node [expr {$k == 0 ? "VSS" : "B$k"}]
     set fingers [expr {$k >= 6 ? 24 : 16}]
-    set x [expr {[mos xmnb$k nmos 10 0.13 $fingers $x $base] + 2.5}]
+    set left $x
+    set x [expr {[mos xmnb$k nmos 10 0.13 $fingers $x $base] + 0.6}]
     sd xmnb$k LC2s $node SB
-    ring xmnb$k LC2s VSS
-    set well_left $x
-    set x [expr {[mos xmpb$k pmos 10 0.13 2 $x $base] + 2.5}]
+    tapstrip psc [expr {$left - 0.3}] [expr {$x - 0.3}] $base LC2s VSS
+    set x [expr {$x + 1.9}]
+    set left $x
+    set x [expr {[mos xmpb$k pmos 10 0.13 2 $x $base] + 0.6}]
     sd xmpb$k LC2s $node SB
-    ring xmpb$k LC2s VDD
+    tapstrip nsc [expr {$left - 0.3}] [expr {$x - 0.3}] $base LC2s VDD
+    well [expr {$left - 0.3}] [expr {$x - 0.3}] $base [expr {10 + 1.9}]
+    set x [expr {$x + 1.9}]
 }
-set y [expr {$base + 10 + 1.29 + 0.8}]
+set y [expr {$base + 10 + 2.1}]
 set y [channel LC3g $y [concat $ons $offs]]
 for {set k 0} {$k < 8} {incr k} {
     gate xmnb$k LC3g on$k
@@ -550,14 +561,19 @@ set x 0
 for {set k 0} {$k < 8} {incr k} {
     set node [expr {$k == 7 ? "VREF" : "T$k"}]
     set fingers [lindex {16 16 16 16 16 16 32 64} $k]
-    set x [expr {[mos xmnt$k nmos 10 0.13 $fingers $x $base] + 2.5}]
+    set left $x
+    set x [expr {[mos xmnt$k nmos 10 0.13 $fingers $x $base] + 0.6}]
     sd xmnt$k LC3s $node ST
-    ring xmnt$k LC3s VSS
-    set x [expr {[mos xmpt$k pmos 10 0.13 2 $x $base] + 2.5}]
+    tapstrip psc [expr {$left - 0.3}] [expr {$x - 0.3}] $base LC3s VSS
+    set x [expr {$x + 1.9}]
+    set left $x
+    set x [expr {[mos xmpt$k pmos 10 0.13 2 $x $base] + 0.6}]
     sd xmpt$k LC3s $node ST
-    ring xmpt$k LC3s VDD
+    tapstrip nsc [expr {$left - 0.3}] [expr {$x - 0.3}] $base LC3s VDD
+    well [expr {$left - 0.3}] [expr {$x - 0.3}] $base [expr {10 + 1.9}]
+    set x [expr {$x + 1.9}]
 }
-set y [expr {$base + 10 + 1.29 + 0.8}]
+set y [expr {$base + 10 + 2.1}]
 set y [channel LC4g $y [concat $ons $offs]]
 for {set k 0} {$k < 8} {incr k} {
     gate xmnt$k LC4g on$k
