@@ -79,8 +79,14 @@ test: all
 	$(MAKE) signoff
 	$(MAKE) pending
 
-pex model datasheet:
+model datasheet:
 	@echo "make $@: this part is not built yet (listed in signoff/pending)"; exit 1
+
+# extracted core: match, wiring capacitance, and the gain bench on it at tt
+pex: netlists build/layout/core.gds
+	signoff extract signoff/core.toml core
+	python3 layout/wiring.py build/extracted/core.spice VCAP
+	signoff sim signoff/core.toml gain --corner tt
 
 clean:
 	rm -rf build
