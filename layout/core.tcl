@@ -1,7 +1,7 @@
 # akimbo-gauge core layout (pvc, vbuf and ladder) from the kit's device generators
 
 # hold cap side, re-centred on the extracted gain
-set chold_size 25.5
+set chold_size 24.47
 
 set project [file dirname [file dirname [file normalize [info script]]]]
 file mkdir $project/build/layout
@@ -289,12 +289,6 @@ set y [channel PC0 $y {VSS NB VBPC N1 N2 VIN CS DUMP CKB CKD DNB DLY RSB NK1 RST
 set base [expr {$y + 0.6}]
 set x 0
 foreach {name w l nf drain gatenet source} {
-    xmbc2 2 1 1 NB NB VSS
-    xmbc3 2 1 1 VBPC NB VSS
-    xmld1 2 1 1 N1 N1 VSS
-    xmld2 2 1 1 N2 N1 VSS
-    xmout 9 0.5 4 VSS N2 VIN
-    xmswo 2 0.13 1 CS DUMP VSS
     xmnv1 0.3 0.5 1 DUMP OVR VSS
     xmnk1 0.5 0.13 1 CKB CLK VSS
     xmnk2 0.5 0.13 1 CKD CKB VSS
@@ -303,6 +297,12 @@ foreach {name w l nf drain gatenet source} {
     xmnk5 1 0.13 1 RSB CLK NK1
     xmnk6 1 0.13 1 NK1 DLY VSS
     xmnk7 1 0.13 1 RSTCAP RSB VSS
+    xmswo 2 0.13 1 CS DUMP VSS
+    xmbc2 2 1 1 NB NB VSS
+    xmbc3 2 1 1 VBPC NB VSS
+    xmld1 2 1 1 N1 N1 VSS
+    xmld2 2 1 1 N2 N1 VSS
+    xmout 9 0.5 4 VSS N2 VIN
 } {
     set x [expr {[mos $name nmos $w $l $nf $x $base] + 0.6}]
     sd $name PC0 $drain $source
@@ -316,12 +316,29 @@ foreach name [array names gate_of] {
 }
 array unset gate_of
 
-# PMOS row: mirror array, cascode, output stage sources and the clock logic
+# PMOS row: clock logic, mirror array, cascode and output stage sources
 
 set y [channel PC1s $y {VDD NX VBP NB OVR CS VBPC NT VIN DUMP CKB CKD DNB DLY RSB RSTCAP}]
 set base [expr {$y + 0.6}]
-set row_left -0.5
 set x 0
+
+# clock logic and small devices first, above their NMOS
+foreach {name w l drain gatenet} {
+    xmbc4 0.5 1.5 VBPC VBPC
+    xmovr 1 0.13 OVR UP
+    xmpv1 0.5 0.5 DUMP OVR
+    xmpk1 1 0.13 CKB CLK
+    xmpk2 1 0.13 CKD CKB
+    xmpk3 0.5 0.5 DNB DN
+    xmpk4 1 0.13 DLY DNB
+    xmpk5 1 0.13 RSB CLK
+    xmpk6 1 0.13 RSB DLY
+    xmpk7 2 0.13 RSTCAP RSB
+} {
+    set x [expr {[mos $name pmos $w $l 1 $x $base] + 0.6}]
+    sd $name PC1s $drain VDD
+    set gate_of($name) $gatenet
+}
 
 # common-centroid row of 4u/1u units: MREF pairs mirrored about the middle,
 # MBC1 and MOVP either side of it, dummies at both ends
@@ -349,22 +366,6 @@ for {set i 1} {$i <= 10} {incr i} {
     set x [expr {[mos xmo$i pmos 4 1 1 $x $base] + 0.6}]
     sd xmo$i PC1s VIN VDD
     set gate_of(xmo$i) VBP
-}
-foreach {name w l drain gatenet} {
-    xmbc4 0.5 1.5 VBPC VBPC
-    xmovr 1 0.13 OVR UP
-    xmpv1 0.5 0.5 DUMP OVR
-    xmpk1 1 0.13 CKB CLK
-    xmpk2 1 0.13 CKD CKB
-    xmpk3 0.5 0.5 DNB DN
-    xmpk4 1 0.13 DLY DNB
-    xmpk5 1 0.13 RSB CLK
-    xmpk6 1 0.13 RSB DLY
-    xmpk7 2 0.13 RSTCAP RSB
-} {
-    set x [expr {[mos $name pmos $w $l 1 $x $base] + 0.6}]
-    sd $name PC1s $drain VDD
-    set gate_of($name) $gatenet
 }
 tapstrip nsc -0.5 [expr {$x - 0.3}] $base PC1s VDD
 well -0.5 [expr {$x - 0.3}] $base [expr {8 + 1.9}]
@@ -443,8 +444,8 @@ head xrz top PC3 NZ
 set base [expr {$y + 1.6}]
 set x 0
 set x [expr {[cmim xchold $chold_size $x $base] + 1.5}]
-plate xchold PC3 VCAP [expr {-$chold_size / 4.0}]
-bottom xchold PC3 VSS [expr {$chold_size / 4.0}]
+plate xchold PC3 VCAP -6
+bottom xchold PC3 VSS 6
 set x [expr {[cmim xcbp 20 $x $base] + 1.5}]
 plate xcbp PC3 VDD -5
 bottom xcbp PC3 VBP 5
