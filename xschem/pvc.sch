@@ -106,7 +106,7 @@ C {lab_pin.sym} 540 610 0 1 {name=l50 sig_type=std_logic lab=CS}
 C {lab_pin.sym} 500 640 0 0 {name=l51 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 540 640 0 1 {name=l52 sig_type=std_logic lab=CS}
 T {dump side, same as MSWC} 480 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 940 640 0 0 {name=CHOLD model=cap_cmim w=24.47u l=24.47u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 940 640 0 0 {name=CHOLD model=cap_cmim w=25.17u l=25.17u m=1 spiceprefix=X}
 C {lab_pin.sym} 940 610 0 1 {name=l53 sig_type=std_logic lab=VCAP}
 C {lab_pin.sym} 940 670 0 1 {name=l54 sig_type=std_logic lab=VSS}
 T {sets the conversion gain with the reset switch and the over-range sensor on VCAP} 900 700 0 0 0.2 0.2 {}
