@@ -14,7 +14,7 @@ W2 ?= 1.15n
 CORNER ?= tt
 
 .PHONY: all netlists typ skew corners crossings mc test pytest signoff pending pex model datasheet clean
-all: netlists cosim
+all: netlists cosim build/layout/core.gds
 
 netlists: $(NETLISTS) build/core/core.spice
 
@@ -32,6 +32,7 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.ends' $@ || { echo "netlist of $* is incomplete"; exit 1; }
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 # whole monitor at the typical corner
 MONITOR_RUN = build/signoff/akimbo.sim.monitor/spec/monitor
@@ -94,8 +95,14 @@ test: all
 	$(MAKE) signoff
 	$(MAKE) pending
 
-pex model datasheet:
+model datasheet:
 	@echo "make $@: this part is not built yet (listed in signoff/pending)"; exit 1
+
+# extracted core: match, wiring capacitance, and the gain bench on it at tt
+pex: netlists build/layout/core.gds
+	signoff extract signoff/core.toml core
+	python3 layout/wiring.py build/extracted/core.spice VCAP
+	signoff sim signoff/core.toml gain --corner tt
 
 clean:
 	rm -rf build
