@@ -71,3 +71,17 @@ The hold levels of the gain bench move by up to 0.2 mV between step settings wit
 **Leaf schematics drawn by topology.** The five leaves were redrawn by hand in xschem, replacing sheets that a script had written as grids of devices joined by labels. Each redrawn leaf netlists to the same circuit as before: the sorted device lines (names, models, sizes, junction areas) and the subcircuit lines are identical, and netgen reports a unique match against the previous netlists.
 
 **Raw formulas beside resistors and caps.** The kit's rppd and cap_cmim symbols carry a value label written for a newer xschem than the installed 3.4.7, which prints the expression itself, several hundred units long. The devices are turned so that the text runs into empty space. The netlist does not use that label.
+
+## Layout
+
+**Kit generators in a script.** Magic already has commands named `instance` and `drop`, and the kit's generator keeps a global array named `device`, so the script's own procs and arrays take other names. `gencell` places a device by its bounding box, so every device is generated once as a prototype and placed with `getcell ... child 0 0 parent X Y`.
+
+**Generator geometry against the kit's DRC deck.** The generator's guard ring puts its pSD 0.22 um from the gates (pSD.i and pSD.j ask for 0.30), so devices are drawn without rings and each group gets one psc or nsc tap strip. For l of 0.42 um or more, or narrow w, the generator's source and drain via strips end 0.15 um from the gate's Metal2 (M2.b asks for 0.21), so those devices get their own Metal1 and Via1 below the diffusion. At w = 0.3 um the gate contact's Metal1 sits 0.16 um from the diffusion contacts (M1.b asks for 0.18), which `gate_to_polycont 0.26` mends. A gate wire in the middle of an even-finger gate bar leaves a 0.055 um notch, so it lands on a finger. A bare psc or nsc tile leaves too little Activ and pSD around its end contacts, so the diffusion is drawn 0.1 um past the contact tile.
+
+**EXTBlock over rppd.** Magic writes no EXTBlock (111/0) for its rppd resistors, and its output rule finds no poly to draw it on. layout/extblock.py adds it over every resistor body and its heads in the written GDS.
+
+**Hold cap's top plate open.** At a side of 24.47 um the top-plate tap at a quarter of the side fell off the 5 nm grid, and the rounded via pieces missed each other, so LVS found VCAP open. The tap now sits at a fixed offset from the plate's edge.
+
+**Hold cap re-centred.** Extraction adds 32.4 fF of wiring on VCAP. The hold cap went from 25.5 um to 25.17 um square, sized by the gain change between two extracted runs, which puts the extracted gain at 0.1839 mV/ps at tt (four segments from 0.1821 to 0.1846), with 0.1636 mV/ps at ss_cold and 0.2024 mV/ps at ff_cold at the row's ends.
+
+**RSTCAP delay doubled by wiring.** The delay chain's small inverters (0.3 to 1 um) drive nets that run along the channel tracks. In the first placement those nets carried 100 to 156 fF, and RSTCAP came so late that the gain bench's delay measure found no edge. With the clock logic placed first in its rows they carry 44 to 56 fF, and the extracted delay is 11.2 ns at tt, 15.4 to 16.0 ns at the slow corners and 8.4 ns at ff_cold (5.3 ns at tt on the schematic). The reset window at ss_cold is then about 9 ns, and the conversion after a lost STOP still comes within 1.05 mV of a clean one at every corner (overload_error_mv). Local wiring of the delay chain would bring the delay back towards the schematic's.
