@@ -58,7 +58,7 @@ xconv_flash CVIN CTAP1 CTAP2 CTAP3 CTAP4 CTAP5 CTAP6 CTAP7 CTAP8 CTAP9 CTAP10 CT
 * kit cap of the hold cap's size, for C at this corner, and a 1 kOhm whose
 * thermal noise gives kT at the simulated temperature
 vcap_probe cap_probe 0 dc 0 ac 1
-xcap_probe cap_probe 0 cap_cmim w=25.17u l=25.17u m=1
+xcap_probe cap_probe 0 cap_cmim w=25.05u l=25.05u m=1
 rthermal thermal_probe 0 1k
 
 .control

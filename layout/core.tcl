@@ -1,7 +1,7 @@
 # akimbo-gauge core layout (pvc, vbuf and ladder) from the kit's device generators
 
 # hold cap side, re-centred on the extracted gain
-set chold_size 25.17
+set chold_size 25.05
 
 set project [file dirname [file dirname [file normalize [info script]]]]
 file mkdir $project/build/layout

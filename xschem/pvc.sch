@@ -135,7 +135,7 @@ N 1540 370 1580 370 {lab=UPB}
 T {cap side, wide to keep CS
 near 0.67 V at ss_cold} 1560 385 0 0 0.25 0.25 {}
 N 1500 430 2240 430 {lab=VCAP}
-C {sg13g2_pr/cap_cmim.sym} 1800 560 0 0 {name=CHOLD model=cap_cmim w=25.17u l=25.17u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 560 0 0 {name=CHOLD model=cap_cmim w=25.05u l=25.05u m=1 spiceprefix=X}
 N 1800 430 1800 530 {lab=VCAP}
 N 1800 590 1800 600 {lab=VSS}
 T {sets the conversion gain with the reset

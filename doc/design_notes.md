@@ -82,6 +82,6 @@ The hold levels of the gain bench move by up to 0.2 mV between step settings wit
 
 **Hold cap's top plate open.** At a side of 24.47 um the top-plate tap at a quarter of the side fell off the 5 nm grid, and the rounded via pieces missed each other, so LVS found VCAP open. The tap now sits at a fixed offset from the plate's edge.
 
-**Hold cap re-centred.** Extraction adds 32.4 fF of wiring on VCAP. The hold cap went from 25.5 um to 25.17 um square, sized by the gain change between two extracted runs, which puts the extracted gain at 0.1839 mV/ps at tt (four segments from 0.1821 to 0.1846), with 0.1636 mV/ps at ss_cold and 0.2024 mV/ps at ff_cold at the row's ends.
+**Hold cap re-centred.** Extraction adds 32.4 fF of wiring on VCAP. Centred at 0.184 mV/ps at tt (hold cap 25.17 um square), the extracted core read 0.1620 mV/ps at ss_cold, 1.2% above the row, and 0.2025 mV/ps at ff_cold, because the segment gains scatter by up to 1% with the integration's own step choices (0.25 mV on a hold level). A 25.05 um hold cap puts tt at 0.1843 to 0.1862 mV/ps, ss_cold at 0.1642 (2.6% inside the row) and ff_cold at 0.2040 (2.9% inside), from `signoff sim signoff/akimbo.toml gain` on the extracted core.
 
 **RSTCAP delay doubled by wiring.** The delay chain's small inverters (0.3 to 1 um) drive nets that run along the channel tracks. In the first placement those nets carried 100 to 156 fF, and RSTCAP came so late that the gain bench's delay measure found no edge. With the clock logic placed first in its rows they carry 44 to 56 fF, and the extracted delay is 11.2 ns at tt, 15.4 to 16.0 ns at the slow corners and 8.4 ns at ff_cold (5.3 ns at tt on the schematic). The reset window at ss_cold is then about 9 ns, and the conversion after a lost STOP still comes within 1.05 mV of a clean one at every corner (overload_error_mv). Local wiring of the delay chain would bring the delay back towards the schematic's.
