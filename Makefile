@@ -13,7 +13,7 @@ W1 ?= 1.00n
 W2 ?= 1.15n
 CORNER ?= tt
 
-.PHONY: all netlists typ skew corners crossings mc test pytest signoff pending pex model datasheet clean
+.PHONY: all netlists typ skew corners crossings mc FORCE test pytest signoff pending pex model datasheet clean
 all: netlists cosim build/layout/core.gds
 
 netlists: $(NETLISTS) build/core/core.spice
@@ -62,20 +62,26 @@ crossings: all
 	@signoff run benches/crossings.toml; status=$$?; [ $$status -le 1 ] || exit $$status
 	python3 benches/record_crossings.py build/signoff/crossings/spec --output doc/crossings.md
 
-# fixed-seed mismatch, outside CI: sample N runs with seed N
+# fixed-seed mismatch, outside CI: sample N runs with seed N, and make -j runs the benches side by side
 MC_RUNS := build/mc
 MC_MONITOR_CORNERS := tt ss_hot
+MC_OFFSET := $(CORNERS:%=$(MC_RUNS)/offset_%)
+MC_LADDER := $(CORNERS:%=$(MC_RUNS)/ladder_%)
+MC_MONITOR := $(MC_MONITOR_CORNERS:%=$(MC_RUNS)/monitor_%)
 
-mc: all
-	@for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 --out $(MC_RUNS)/offset_$$corner || exit 1; \
-	  signoff sim $(CONFIG) ladder --corner $$corner --samples 10 --out $(MC_RUNS)/ladder_$$corner || exit 1; \
-	done
-	@for corner in $(MC_MONITOR_CORNERS); do \
-	  signoff sim $(CONFIG) monitor --corner $$corner --samples 5 --out $(MC_RUNS)/monitor_$$corner || exit 1; \
-	done
-	python3 benches/record_mc.py --offset $(CORNERS:%=$(MC_RUNS)/offset_%) --ladder $(CORNERS:%=$(MC_RUNS)/ladder_%) \
-	  --monitor $(MC_MONITOR_CORNERS:%=$(MC_RUNS)/monitor_%) --output doc/mismatch.md
+mc: $(MC_OFFSET) $(MC_LADDER) $(MC_MONITOR)
+	python3 benches/record_mc.py --offset $(MC_OFFSET) --ladder $(MC_LADDER) --monitor $(MC_MONITOR) --output doc/mismatch.md
+
+$(MC_RUNS)/offset_%: all FORCE
+	signoff sim $(CONFIG) offset --corner $* --samples 30 --out $@
+
+$(MC_RUNS)/ladder_%: all FORCE
+	signoff sim $(CONFIG) ladder --corner $* --samples 5 --out $@
+
+$(MC_RUNS)/monitor_%: all FORCE
+	signoff sim $(CONFIG) monitor --corner $* --samples 5 --out $@
+
+FORCE:
 
 pytest:
 	python3 -m pytest -q tests
