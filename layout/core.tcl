@@ -529,57 +529,39 @@ for {set k 0} {$k < 8} {incr k} {
     gate xmnd$k LC2g off$k
 }
 
-# switches from the sub-ladder's bottom SB to the lower chain
-set y [channel LC2s $y {VSS VDD SB B1 B2 B3 B4 B5 B6 B7}]
-set base [expr {$y + 0.6}]
-set x 0
-for {set k 0} {$k < 8} {incr k} {
-    set node [expr {$k == 0 ? "VSS" : "B$k"}]
-    set fingers [expr {$k >= 6 ? 24 : 16}]
-    set left $x
-    set x [expr {[mos xmnb$k nmos 10 0.13 $fingers $x $base] + 0.6}]
-    sd xmnb$k LC2s $node SB
-    tapstrip psc [expr {$left - 0.3}] [expr {$x - 0.3}] $base LC2s VSS
-    set x [expr {$x + 1.9}]
-    set left $x
-    set x [expr {[mos xmpb$k pmos 10 0.13 2 $x $base] + 0.6}]
-    sd xmpb$k LC2s $node SB
-    tapstrip nsc [expr {$left - 0.3}] [expr {$x - 0.3}] $base LC2s VDD
-    well [expr {$left - 0.3}] [expr {$x - 0.3}] $base [expr {10 + 1.9}]
-    set x [expr {$x + 1.9}]
-}
-set y [expr {$base + 10 + 2.1}]
-set y [channel LC3g $y [concat $ons $offs]]
-for {set k 0} {$k < 8} {incr k} {
-    gate xmnb$k LC3g on$k
-    gate xmpb$k LC3g off$k
+# one row of window switches, each an NMOS beside its PMOS, from the sub-ladder's end hub
+# to the chain node of window k, then the gates' channel above the row
+proc switch_row {switches gates hub nodes fingers y} {
+    global ons offs
+    set y [channel $switches $y [concat {VSS VDD} $hub [lsearch -all -inline -not -exact $nodes VSS]]]
+    set base [expr {$y + 0.6}]
+    set x 0
+    for {set k 0} {$k < 8} {incr k} {
+        set node [lindex $nodes $k]
+        set left $x
+        set x [expr {[mos xmn$hub$k nmos 10 0.13 [lindex $fingers $k] $x $base] + 0.6}]
+        sd xmn$hub$k $switches $node $hub
+        tapstrip psc [expr {$left - 0.3}] [expr {$x - 0.3}] $base $switches VSS
+        set x [expr {$x + 1.9}]
+        set left $x
+        set x [expr {[mos xmp$hub$k pmos 10 0.13 2 $x $base] + 0.6}]
+        sd xmp$hub$k $switches $node $hub
+        tapstrip nsc [expr {$left - 0.3}] [expr {$x - 0.3}] $base $switches VDD
+        well [expr {$left - 0.3}] [expr {$x - 0.3}] $base [expr {10 + 1.9}]
+        set x [expr {$x + 1.9}]
+    }
+    set y [expr {$base + 10 + 2.1}]
+    set y [channel $gates $y [concat $ons $offs]]
+    for {set k 0} {$k < 8} {incr k} {
+        gate xmn$hub$k $gates on$k
+        gate xmp$hub$k $gates off$k
+    }
+    return $y
 }
 
-# switches from the sub-ladder's top ST to the upper chain
-set y [channel LC3s $y {VSS VDD ST T0 T1 T2 T3 T4 T5 T6 VREF}]
-set base [expr {$y + 0.6}]
-set x 0
-for {set k 0} {$k < 8} {incr k} {
-    set node [expr {$k == 7 ? "VREF" : "T$k"}]
-    set fingers [lindex {16 16 16 16 16 16 32 64} $k]
-    set left $x
-    set x [expr {[mos xmnt$k nmos 10 0.13 $fingers $x $base] + 0.6}]
-    sd xmnt$k LC3s $node ST
-    tapstrip psc [expr {$left - 0.3}] [expr {$x - 0.3}] $base LC3s VSS
-    set x [expr {$x + 1.9}]
-    set left $x
-    set x [expr {[mos xmpt$k pmos 10 0.13 2 $x $base] + 0.6}]
-    sd xmpt$k LC3s $node ST
-    tapstrip nsc [expr {$left - 0.3}] [expr {$x - 0.3}] $base LC3s VDD
-    well [expr {$left - 0.3}] [expr {$x - 0.3}] $base [expr {10 + 1.9}]
-    set x [expr {$x + 1.9}]
-}
-set y [expr {$base + 10 + 2.1}]
-set y [channel LC4g $y [concat $ons $offs]]
-for {set k 0} {$k < 8} {incr k} {
-    gate xmnt$k LC4g on$k
-    gate xmpt$k LC4g off$k
-}
+# switches from the sub-ladder's bottom SB to the lower chain, and from its top ST to the upper chain
+set y [switch_row LC2s LC3g SB {VSS B1 B2 B3 B4 B5 B6 B7} {16 16 16 16 16 16 24 24} $y]
+set y [switch_row LC3s LC4g ST {T0 T1 T2 T3 T4 T5 T6 VREF} {16 16 16 16 16 16 32 64} $y]
 
 # resistor row: chains and sub-ladder interleaved, B(k) T(k) S(2k-1) S(2k),
 # each piece's ends alternating top and bottom so every node sits in one channel

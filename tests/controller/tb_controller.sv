@@ -155,6 +155,15 @@ module tb_controller;
         verdict(name, previous);
     endtask
 
+    // a measurement with every pulse missing, the cap empty at vbuf's offset
+    task automatic dead_path(input logic cal);
+        height_ref = 7.4;
+        height_data = 7.4;
+        height_clock = 7.4;
+        start(cal);
+        wait_done();
+    endtask
+
     // probe: PHASE, SEL window and DONE at a given time
     task automatic expect_at(input real at, input int phase, input int k, input int done);
         #(at - $realtime);
@@ -260,11 +269,7 @@ module tb_controller;
         // A dead pulse path leaves the cap at vbuf's offset, about 0.93 q. The search ends in
         // window 0, where that level reads t = 7 for every pulse, so CAL_ERR must flag it.
         previous = failures;
-        height_ref = 7.4;
-        height_data = 7.4;
-        height_clock = 7.4;
-        start(1'b1);
-        wait_done();
+        dead_path(1'b1);
         check("no pulses window", window_of(SEL), 0);
         check("no pulses CODE_DATA", CODE_DATA, 7);
         check("no pulses SKEW", SKEW, 0);
@@ -274,11 +279,7 @@ module tb_controller;
         // the same dead path with a good window reused reads t = 0
         measure("good window before a dead path", 1'b1, 29.5, 27.5, 31.5, 3);
         previous = failures;
-        height_ref = 7.4;
-        height_data = 7.4;
-        height_clock = 7.4;
-        start(1'b0);
-        wait_done();
+        dead_path(1'b0);
         check("no pulses in window 3 CODE_REF", CODE_REF, 24);
         check("no pulses in window 3 RANGE_ERR", RANGE_ERR, 1);
         check("no pulses in window 3 CAL_ERR", CAL_ERR, 1);
