@@ -19,18 +19,24 @@ T {5 uA unit of the
 VBP mirror} 210 158 0 0 0.2 0.2 {}
 T {5 uA unit of the
 VBP mirror} 410 158 0 0 0.2 0.2 {}
-T {6.7 um2 for 1.2 mV offset,
-wide and short for
-weak inversion} -170 358 0 0 0.2 0.2 {}
-T {6.7 um2 for 1.2 mV offset,
-wide and short for
-weak inversion} 170 358 0 1 0.2 0.2 {}
+T {9 um2 for 1 mV offset,
+wide for weak inversion,
+0.28u for length mismatch} -170 358 0 0 0.2 0.2 {}
+T {9 um2 for 1 mV offset,
+wide for weak inversion,
+0.28u for length mismatch} 170 358 0 1 0.2 0.2 {}
 T {24 kOhm puts the outputs
 near 0.3 V, 93 um2
 for matching} -195 640 0 1 0.2 0.2 {}
 T {24 kOhm puts the outputs
 near 0.3 V, 93 um2
 for matching} 195 640 0 0 0.2 0.2 {}
+T {75 fF takes the latch's
+kickback, which cut the
+pair off at fast and hot} -415 650 0 1 0.2 0.2 {}
+T {75 fF takes the latch's
+kickback, which cut the
+pair off at fast and hot} 415 650 0 0 0.2 0.2 {}
 T {drives the tail and
 reset gates} -890 538 0 0 0.2 0.2 {}
 T {drives the tail and
@@ -39,13 +45,17 @@ T {limits the latch current
 so its pair keeps
 a low overdrive} 1610 158 0 0 0.2 0.2 {}
 T {wide for low overdrive,
-4.8 um2 for offset} 1430 358 0 0 0.2 0.2 {}
+0.45u for length mismatch
+at 1.32 V} 1430 358 0 0 0.2 0.2 {}
 T {wide for low overdrive,
-4.8 um2 for offset} 1770 358 0 1 0.2 0.2 {}
+0.45u for length mismatch
+at 1.32 V} 1770 358 0 1 0.2 0.2 {}
 T {short for fast
-regeneration} 1410 538 0 1 0.2 0.2 {}
+regeneration,
+1.8 um2 for offset} 1410 538 0 1 0.2 0.2 {}
 T {short for fast
-regeneration} 1790 538 0 0 0.2 0.2 {}
+regeneration,
+1.8 um2 for offset} 1790 538 0 0 0.2 0.2 {}
 T {1.8 um2, NMOS Avt
 is 3.9 mV um} 1410 718 0 1 0.2 0.2 {}
 T {1.8 um2, NMOS Avt
@@ -138,10 +148,18 @@ N 220 320 240 320 {lab=INM}
 N -180 320 -70 320 {lab=VDD}
 N 180 320 70 320 {lab=VDD}
 N -180 350 -180 560 {lab=PO_N}
-N -180 560 -180 720 {lab=PO_N}
+N -180 560 -180 600 {lab=PO_N}
+N -180 600 -180 720 {lab=PO_N}
+N -400 600 -180 600 {lab=PO_N}
+N -400 600 -400 720 {lab=PO_N}
+N -400 780 -400 820 {lab=VSS}
 N -180 560 -240 560 {lab=PO_N}
 N 180 350 180 560 {lab=PO_P}
-N 180 560 180 720 {lab=PO_P}
+N 180 560 180 600 {lab=PO_P}
+N 180 600 180 720 {lab=PO_P}
+N 180 600 400 600 {lab=PO_P}
+N 400 600 400 720 {lab=PO_P}
+N 400 780 400 820 {lab=VSS}
 N 180 560 240 560 {lab=PO_P}
 N -180 780 -180 820 {lab=VSS}
 N 180 780 180 820 {lab=VSS}
@@ -298,9 +316,9 @@ C {lab_pin.sym} -60 120 0 0 {name=l3 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 140 120 0 0 {name=l4 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 340 120 0 0 {name=l5 sig_type=std_logic lab=VBP}
 C {lab_wire.sym} 100 210 0 0 {name=l6 sig_type=std_logic lab=PTAIL}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 320 0 0 {name=MP1 l=0.21u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 320 0 0 {name=MP1 l=0.28u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=5.44p as=8.16p pd=33.36u ps=50.04u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 320 0 1 {name=MP2 l=0.21u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 320 0 1 {name=MP2 l=0.28u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=5.44p as=8.16p pd=33.36u ps=50.04u}
 C {lab_pin.sym} -70 320 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 70 320 0 0 {name=l8 sig_type=std_logic lab=VDD}
@@ -308,13 +326,15 @@ C {lab_pin.sym} -240 560 0 0 {name=l9 sig_type=std_logic lab=PO_N}
 C {lab_pin.sym} 240 560 0 1 {name=l10 sig_type=std_logic lab=PO_P}
 C {sg13g2_pr/rppd.sym} -180 750 0 1 {name=RL1 w=1e-6 l=92.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 180 750 0 0 {name=RL2 w=1e-6 l=92.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -400 750 0 0 {name=CK1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 750 0 0 {name=CK2 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1580 120 0 0 {name=MS0 l=0.2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.04p as=2.04p pd=12.68u ps=12.68u}
 C {lab_pin.sym} 1540 120 0 0 {name=l11 sig_type=std_logic lab=CLKB}
 C {lab_wire.sym} 1700 210 0 0 {name=l12 sig_type=std_logic lab=STAIL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 320 0 0 {name=MS1 l=0.3u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 320 0 0 {name=MS1 l=0.45u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=5.44p as=5.44p pd=32.68u ps=32.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 320 0 1 {name=MS2 l=0.3u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 320 0 1 {name=MS2 l=0.45u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=5.44p as=5.44p pd=32.68u ps=32.68u}
 C {lab_pin.sym} 1360 320 0 0 {name=l13 sig_type=std_logic lab=PO_P}
 C {lab_pin.sym} 1840 320 0 1 {name=l14 sig_type=std_logic lab=PO_N}
@@ -322,10 +342,10 @@ C {lab_pin.sym} 1530 320 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1670 320 0 0 {name=l16 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 1100 410 0 0 {name=l17 sig_type=std_logic lab=DI_N}
 C {lab_wire.sym} 2200 410 0 0 {name=l18 sig_type=std_logic lab=DI_P}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 500 0 1 {name=MS3 l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.02p as=1.02p pd=6.68u ps=6.68u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 500 0 0 {name=MS4 l=0.3u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.02p as=1.02p pd=6.68u ps=6.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 500 0 1 {name=MS3 l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.04p as=2.04p pd=12.68u ps=12.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 500 0 0 {name=MS4 l=0.3u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.04p as=2.04p pd=12.68u ps=12.68u}
 C {lab_pin.sym} 1310 500 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1890 500 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 680 0 1 {name=MS5 l=0.6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
