@@ -34,6 +34,10 @@ Design failures met while building the monitor, each with its cause and its fix.
 
 **Static current read from the operating point.** The operating point leaves the NAND latch metastable, and its 759 uA is wrong. Currents are taken from a transient.
 
+**Offset sigma of 2.73 mV at the fast-hot-low crossing.** At fast MOS, 125 C and 1.08 V, the preamp's input pair has 0.12 V across it at the 60 mV common mode and needs about 0.16 V, and gm/Id falls from 22.7 to 17.5, so the preamp gain drops from 5.75 to 3.5. Worse, when the latch fires its tail swings from 0.4 to 1.1 V and lifts both preamp outputs by about 0.2 V through the latch pair's gate capacitance, which cuts the input pair off while the latch decides. Split by device group at that crossing, the input pair gave 1.47 mV, the loads 0.21 mV and the latch 1.97 mV. A 7x7 um cap_cmim (about 75 fF) on each preamp output holds the outputs still through the decision, and the mean offset goes to about zero. The kit's 2 nm length mismatch weighs 3.5 times more on the 0.21 um pair at fast and hot than at tt, so the pair is now 32u/0.28u, the latch pair 16u/0.45u and the PMOS cross pair 6u/0.3u. The sigma is now 0.88 to 1.08 mV at the locked corners and 0.90 to 1.72 mV at the crossings, worst at ff_wcs_hot, above the 1.5 mV aim. The decision at ss_cold takes 1.63 to 1.76 ns, the noise estimate fell from 2.65 to 2.11 ps, and vbuf's phase margin rose slightly. A 40u/0.28u pair gained only 0.02 to 0.05 mV for 25% more load on vbuf and was not kept.
+
+**Offset figures move with the netlist's order.** The same comparator gave 1.03 to 1.11 mV before its schematic was redrawn and 1.03 to 1.44 mV after, and 1.41 or 1.60 mV at ff_hot_low with its two new caps written at two places in the netlist. The fixed seeds land on other devices when the order changes, so a 30-sample sigma scatters by about 13%.
+
 ## Ladder
 
 **Sub-ladder span short by 0.4%.** With the coarse segment at l=1.85u the sub-ladder came to 7.965 coarse segments instead of 8, which gave 0.26 LSB of window error. The cause is the rppd model's width offset, which weighs differently on the 1 um coarse and the 8 um sub-ladder resistors. A coarse length of 1.86u gives a ratio of 8.003 at every corner and 0.12 LSB of error.
