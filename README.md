@@ -60,7 +60,7 @@ Rows still open are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
-The kit, ngspice, xschem, Verilator, Icarus and `signoff` must be on the machine (`PDK_ROOT` defaults to /opt/pdk). Python needs pytest (requirements.txt).
+The kit, ngspice, xschem, Magic, Netgen, KLayout, Verilator, Icarus and `signoff` must be on the machine (`PDK_ROOT` defaults to /opt/pdk). Python needs pytest (requirements.txt).
 
 ```
 make typ     # the whole monitor at tt: each conversion's window and code, then the results
@@ -73,9 +73,11 @@ Other targets:
 |---|---|
 | `make skew W1=1.00n W2=1.15n CORNER=ss_cold` | measures a data pulse of W1 against a clock pulse of W2 (then the reverse with the window reused) and prints the skew in ps and in codes; widths must lie in 0.4 to 1.6 ns and the corner must be a locked one |
 | `make corners` | every bench at every locked corner |
-| `make mc` | the comparator offset with 30 fixed-seed mismatch samples at every corner |
+| `make crossings` | the block benches at five crossings of process, temperature, supply and passives (benches/crossings.toml), recorded in doc/crossings.md |
+| `make -j3 mc` | fixed-seed mismatch: comparator offset (30 samples a corner), ladder tap error (5 a corner), whole monitor (5 at tt and ss_hot), recorded in doc/mismatch.md |
+| `make pex` | extracts the drawn core with Magic, prints its wiring capacitance and reruns the gain bench on it at tt |
 | `make rtl-test` | the controller's directed tests in Icarus and Verilator |
-| `make pex`, `make model`, `make datasheet` | not built yet; they say so and exit non-zero |
+| `make model`, `make datasheet` | not built yet; they say so and exit non-zero |
 
 ## Sign-off
 
@@ -89,8 +91,9 @@ CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone with
 |---|---|
 | xschem/ | leaf schematics: pulse_conv, pvc, vbuf, ladder, comparator |
 | netlist/ | flash, core and monitor in SPICE |
+| layout/ | the core's Magic script, the EXTBlock pass, the wiring report and the layout picture's script |
 | rtl/ | search controller and its d_cosim wrapper |
-| benches/ | ngspice decks and the scripts that compute their figures |
-| signoff/ | configuration, the locked limits copy and the pending list |
-| tests/ | pytest for the measurement scripts, controller benches, cases |
-| doc/ | design review table, design notes |
+| benches/ | ngspice decks, the scripts that compute and record their figures, the shared cells and benches, and the crossing configuration |
+| signoff/ | the monitor's and the core's configurations, the locked limits copies and the pending list |
+| tests/ | pytest for the measurement and record scripts, controller benches, cases, planted faults |
+| doc/ | design review table, design notes, crossing and mismatch records, layout picture |
