@@ -70,6 +70,10 @@ The hold levels of the gain bench move by up to 0.2 mV between step settings wit
 
 **Whole-monitor operating point at ss_cold.** Once the core's estimated wire loads were removed and core became one listed cell, the monitor's operating point failed at ss_cold (gmin and source stepping both failed, then the transient operating point). The same circuit with its elements in another order had converged, so the failure is numerical. The monitor bench now ramps its supply over 10 ns and starts with uic. The pvc's cascode bias charges its 0.6 pF decoupling cap with 5 uA, so the bias needs most of the 130 ns reset to come up, and the early supply power is about half of the later one. The power row is therefore averaged over both measurements, from 140 ns. At tt every conversion's window and code matched the run that started from the operating point, and the power from 200 ns on agreed to 0.1%.
 
+**Gain outside its row at slow MOS with best-case passives.** At the ss_bcs_hot crossing the extracted gain reaches 0.2214 mV/ps. The charging current comes from IBIAS through a mirror and does not track the hold cap, whose own tolerance moves the gain by 22% between wcs and bcs, and 125 C adds about 4%. The row spans 27% in all, so the locked corners, which pair slow MOS with worst-case passives, stay inside while the crossings of the two do not. It is listed as open.
+
+**Ladder settling on the extracted core.** The chains, the switch hubs and the taps run along long channel tracks, which add capacitance to a string of about 550 Ohm a segment. A move from window 0 to 7 settles in 18.3 ns at tt and 22.5 to 22.7 ns at ss_cold and ff_cold (15.3 ns at tt on the schematic), against the 20 ns budget. After the flash's kickback the taps settle in 10.7 to 13.4 ns at the locked corners but 23.7 ns at the ff_wcs_hot crossing. Both stay within the 25 ns before the next decision, and the monitor's codes are right at every locked corner, but the budgets are missed and listed as open. vbuf's phase margin fell from 68.6 to 61.9 deg at ff_cold with the extracted wiring, still above its row.
+
 ## Schematics
 
 **Leaf schematics drawn by topology.** The five leaves were redrawn by hand in xschem, replacing sheets that a script had written as grids of devices joined by labels. Each redrawn leaf netlists to the same circuit as before: the sorted device lines (names, models, sizes, junction areas) and the subcircuit lines are identical, and netgen reports a unique match against the previous netlists.
@@ -86,6 +90,6 @@ The hold levels of the gain bench move by up to 0.2 mV between step settings wit
 
 **Hold cap's top plate open.** At a side of 24.47 um the top-plate tap at a quarter of the side fell off the 5 nm grid, and the rounded via pieces missed each other, so LVS found VCAP open. The tap now sits at a fixed offset from the plate's edge.
 
-**Hold cap re-centred.** Extraction adds 32.4 fF of wiring on VCAP. Centred at 0.184 mV/ps at tt (hold cap 25.17 um square), the extracted core read 0.1620 mV/ps at ss_cold, 1.2% above the row, and 0.2025 mV/ps at ff_cold, because the segment gains scatter by up to 1% with the integration's own step choices (0.25 mV on a hold level). A 25.05 um hold cap puts tt at 0.1843 to 0.1862 mV/ps, ss_cold at 0.1642 (2.6% inside the row) and ff_cold at 0.2040 (2.9% inside), from `signoff sim signoff/akimbo.toml gain` on the extracted core.
+**Hold cap re-centred.** Extraction adds 32.4 fF of wiring on VCAP. Centred at 0.184 mV/ps at tt (hold cap 25.17 um square), the extracted core read 0.1620 mV/ps at ss_cold, 1.2% above the row, and 0.2025 mV/ps at ff_cold, because the segment gains scatter by up to 1% with the integration's own step choices (0.25 mV on a hold level). A 25.05 um hold cap moved ss_cold to 0.1642 and ff_cold to 0.2040. The comparator's later output caps cut the kickback into the flash input and raised the gain by another 1%, to 0.1868 to 0.1890 mV/ps at tt, with ss_cold at 0.1658 (3.6% inside the row) and ff_cold at 0.2030 (3.3% inside), from `signoff sim signoff/akimbo.toml gain` on the extracted core.
 
 **RSTCAP delay doubled by wiring.** The delay chain's small inverters (0.3 to 1 um) drive nets that run along the channel tracks. In the first placement those nets carried 100 to 156 fF, and RSTCAP came so late that the gain bench's delay measure found no edge. With the clock logic placed first in its rows they carry 44 to 56 fF, and the extracted delay is 11.2 ns at tt, 15.4 to 16.0 ns at the slow corners and 8.4 ns at ff_cold (5.3 ns at tt on the schematic). The reset window at ss_cold is then about 9 ns, and the conversion after a lost STOP still comes within 1.05 mV of a clean one at every corner (overload_error_mv). Local wiring of the delay chain would bring the delay back towards the schematic's.
