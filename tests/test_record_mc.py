@@ -48,7 +48,9 @@ def test_monitor_draw_codes_flags_and_skew_signs():
 
 def test_whole_record():
     text = record_mc.record([CASES / "offset"], [CASES / "ladder"], [CASES / "monitor"])
-    assert "schematic netlist" in text and "extracted netlist" in text
+    assert "cells: comparator, sg13g2_buf_1 from schematic or kit netlists." in text
+    assert "cells: core from the extracted layout; comparator from schematic or kit netlists." in text
+    assert "cells: core from the extracted layout; pulse_conv from schematic or kit netlists." in text
     assert table_row(text, ["tt", "2", "0.300"]) == ["tt", "2", "0.300"]
     assert table_row(text, ["tt", "7", "second"])[3:8] == ["35", "37", "34", "-3", "37.5"]
 
@@ -67,6 +69,10 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     (copy / "spec" / "offset" / "tt_sample_3" / "run.sp").write_text("* no seed here\n")
     with pytest.raises(BenchError):
         record_mc.figure_per_sample(copy, "offset", "offset_mv")
+
+    (copy / "spec" / "offset" / "ss_hot_sample_1" / "cells.spice").write_text("* The cells of bench offset\n")
+    with pytest.raises(BenchError):
+        record_mc.sources(copy, "offset")
 
     monitor = tmp_path / "monitor"
     shutil.copytree(CASES / "monitor", monitor)

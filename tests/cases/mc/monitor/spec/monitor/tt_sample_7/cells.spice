@@ -1,0 +1,3 @@
+* The cells of bench monitor
+* core, extracted by Magic
+* pulse_conv
