@@ -36,27 +36,30 @@ START and STOP always frame one pulse from one path. The IP never sees the data 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/akimbo.toml` on the schematic (no layout is drawn yet), at the corners of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The whole-circuit rows run every block on transistors with the controller in d_cosim.
+Every figure below comes from one run of `make test` (which runs `signoff run` on signoff/akimbo.toml and signoff/core.toml) on a clean clone of commit 2f2fae9, at the corners of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). In every transistor bench the core (pvc, vbuf and the ladder) is simulated from its extracted layout (capacitance only), and the pulse converter, the comparators and the kit's logic cells from their schematics. signoff labels such mixed runs "schematic". The whole-circuit rows run every block on transistors with the controller in d_cosim.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Conversion gain, each segment of 0.4 to 1.6 ns | 0.16 to 0.21 mV/ps | 0.162 to 0.204 mV/ps (0.181 to 0.184 at tt) | every corner, worst at ss_cold | schematic |
-| 150 ps skew error, typical | 45 ps or less | 0 ps (SKEW reads +4 and -4) | tt | schematic, whole circuit |
-| 150 ps skew error, every corner | 65 ps or less | 37.5 ps (SKEW reads 3) | worst at ss_hot and ff_cold | schematic, whole circuit |
-| Comparator offset sigma, 30 fixed-seed samples | 2 mV or less | 1.03 to 1.11 mV | every corner, worst at ss_cold | schematic |
-| Time noise, estimate from .noise | 5 ps rms or less | 2.65 ps | ss_hot | schematic |
-| Time noise, stretch | 3 ps rms or less | 2.65 ps | ss_hot | schematic |
-| Power of a whole measurement at 20 MHz | 1.2 mW or less | 0.92 mW | tt | schematic, whole circuit |
-| vbuf phase margin with the flash as load | 60 deg or more | 68.6 to 77.7 deg | every corner, worst at ff_cold | schematic |
-| Controller bench mismatches | 0 | 0 of 623 checks | Verilator | RTL |
+| Conversion gain, each segment of 0.4 to 1.6 ns | 0.16 to 0.21 mV/ps | 0.1658 to 0.2030 mV/ps (0.1871 to 0.1891 at tt) | every corner, ends at ss_cold and ff_cold | extracted core |
+| Conversion gain, core alone (signoff/core.toml) | 0.16 to 0.21 mV/ps | met at every corner, with DRC clean and LVS matched | every corner | extracted core |
+| 150 ps skew error, typical | 45 ps or less | 0 ps (SKEW reads +4 and -4) | tt | extracted core, whole circuit |
+| 150 ps skew error, every corner | 65 ps or less | 37.5 ps (SKEW reads +3 and -3) | worst at ss_cold | extracted core, whole circuit |
+| Comparator offset sigma, 30 fixed-seed samples | 2 mV or less | 0.88 to 1.08 mV | every corner, worst at ff_cold | schematic |
+| Time noise, estimate from .noise | 5 ps rms or less | 2.07 ps | ss_hot | extracted core |
+| Time noise, stretch | 3 ps rms or less | 2.07 ps | ss_hot | extracted core |
+| Power of a whole measurement at 20 MHz | 1.2 mW or less | 0.957 mW | tt | extracted core, whole circuit |
+| vbuf phase margin with the flash as load | 60 deg or more | 63.4 to 71.9 deg | every corner, worst at ff_cold | extracted core |
+| Controller bench mismatches | 0 | 0 | Verilator | RTL |
 | Outputs unknown after reset | 0 | 0 | Icarus | RTL |
 | Skew error at 3 sigma, 1000 mismatch draws | 2 LSB or less | not built yet | | model |
 | Model against transistors, code transitions | 0.5 LSB or less | not built yet | | model |
 | Controller in the stock flow: violations, slack | 0, 0 ns or more | not built yet | | layout |
 
-The power figure covers the supply, VREF and the input drivers over the whole run. The controller runs in d_cosim there, so its own switching is not in the figure. Noise is an estimate from .noise at the hold point, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The CAL_ERR flag stays low at every corner, including ss_hot, where the reference reads t = 3 in both measurements. The power figure covers the supply, VREF and the input drivers over both measurements. The controller runs in d_cosim there, so its own switching is not in the figure. Noise is an estimate from .noise at the hold point, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-Rows still open are listed in `signoff/pending`, which CI prints.
+The same run's gain bench prints, for each corner, the empty-cap level at the flash input (0.79q at ff_cold to 1.17q at ss_hot), the RSTCAP delay after the CLK rise (8.4 ns at ff_cold to 16.0 ns at ss_cold on the extracted core) and the error of the conversion after a lost STOP (within 1.02 mV). Outside CI, `make crossings` ran the block benches at five crossings (doc/crossings.md) and `make mc` the fixed-seed mismatch runs (doc/mismatch.md), both on the extracted core. The drawn core is shown in doc/core_layout.png, generated by layout/plot.py from the GDS that `make all` builds.
+
+Rows still open are listed in `signoff/pending`, which CI prints. At the crossings the gain leaves its row at slow MOS with best-case passives, and the ladder misses its settling budgets at fast MOS with worst-case passives. Those are listed there with their figures.
 
 ## Getting started
 
@@ -83,7 +86,7 @@ Other targets:
 
 `signoff` is the project's sign-off tool and must be installed. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each row with its reason. The locked corners and limits are in `signoff/akimbo.limits.toml`, an exact copy of the locked file, and `signoff run` compares the two itself.
 
-CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone with an empty HOME it took 4 min 53 s on 8 cores (29 CPU-minutes). The longest single run is the whole monitor, about 2.5 minutes a corner.
+CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone of commit 2f2fae9 with an empty HOME, on this 8-core machine with nothing else running, it took 19 min 18 s of wall time and 93 CPU-minutes (5,585 s user and 28 s system). signoff/akimbo.toml took about 15 minutes of that, its longest jobs being the noise bench at ss_hot and the whole monitor (about 4 minutes a corner), and signoff/core.toml about 4 minutes. `signoff run signoff/core.toml` ends in SIGNOFF PASS and `signoff run signoff/akimbo.toml` in SIGNOFF OPEN, with the model and flow rows open.
 
 ## Folders
 

@@ -68,6 +68,8 @@ Design failures met while building the monitor, each with its cause and its fix.
 
 The hold levels of the gain bench move by up to 0.2 mV between step settings with no trend, which is the integration's own scatter at reltol=1e-4 and bounds the segment gains' repeatability at about 0.4% for the 0.4 to 0.7 ns segment. The ladder bench already ran at 0.1 ns, and the offset bench's 29 ns decisions are short enough to leave at 20 ps.
 
+**Monitor samples past the time limit.** With `make -j3 mc` and `make crossings` sharing the machine (a load of about 25 on 8 cores), every monitor sample at tt passed signoff's 20 minute limit and was lost. Run alone, five samples side by side took about 8 minutes. make mc is therefore run on an otherwise idle machine.
+
 **Whole-monitor operating point at ss_cold.** Once the core's estimated wire loads were removed and core became one listed cell, the monitor's operating point failed at ss_cold (gmin and source stepping both failed, then the transient operating point). The same circuit with its elements in another order had converged, so the failure is numerical. The monitor bench now ramps its supply over 10 ns and starts with uic. The pvc's cascode bias charges its 0.6 pF decoupling cap with 5 uA, so the bias needs most of the 130 ns reset to come up, and the early supply power is about half of the later one. The power row is therefore averaged over both measurements, from 140 ns. At tt every conversion's window and code matched the run that started from the operating point, and the power from 200 ns on agreed to 0.1%.
 
 **Gain outside its row at slow MOS with best-case passives.** At the ss_bcs_hot crossing the extracted gain reaches 0.2214 mV/ps. The charging current comes from IBIAS through a mirror and does not track the hold cap, whose own tolerance moves the gain by 22% between wcs and bcs, and 125 C adds about 4%. The row spans 27% in all, so the locked corners, which pair slow MOS with worst-case passives, stay inside while the crossings of the two do not. It is listed as open.
