@@ -21,12 +21,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Resistor loads near 0.25 V limit the preamp gain to about 6 at the lowest common mode at ss_hot. With a 9 mV latch offset the comparator reaches 1.9 to 2.8 mV sigma.
      - serious
      - Preamp gain budgeted at 6, PMOS-input StrongARM under 3.5 mV offset, offset bench at 60 mV common mode.
-     - offset bench, 30 mismatch samples at each corner
+     - offset bench, 30 mismatch samples at each corner and at the five crossings of make crossings
    * - R3
      - A sub-ladder hung across the string settles in 7.5 to 19 ns and takes 85 to 110 fC of kick each conversion. A 0.81 ns reference lands in the wrong window and a 150 ps pair reads 2 or 6 codes.
      - serious
      - The sub-ladder is slid in series between a lower and an upper chain, a cap_cmim sits on every tap, and settling is budgeted at 20 ns after a move and 15 ns after a kick.
-     - monitor bench at every corner in CI; ladder bench (settle_move_ns, settle_kick_ns) in make corners, outside CI, because no locked row uses it
+     - monitor bench at every corner in CI; ladder bench (settle_move_ns, settle_kick_ns) in make corners, make mc and as rows of make crossings, outside CI, because no locked row uses it
    * - R4
      - RSTCAP left the controller through one buffer and reached the reset switch with or before the latch clock, so codes read 0 or lost a corner-dependent amount.
      - serious

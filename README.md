@@ -84,7 +84,7 @@ Other targets:
 
 ## Sign-off
 
-`signoff` is the project's sign-off tool and must be installed. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each row with its reason. The locked corners and limits are in `signoff/akimbo.limits.toml`, an exact copy of the locked file, and `signoff run` compares the two itself.
+`signoff` is the project's sign-off tool and must be installed. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each row with its reason. The locked corners and limits are in `signoff/akimbo.limits.toml` (the whole monitor) and `signoff/core.limits.toml` (the drawn core), exact copies of the locked files, and `signoff run` compares them itself.
 
 CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone of commit 2f2fae9 with an empty HOME, on this 8-core machine with nothing else running, it took 19 min 18 s of wall time and 93 CPU-minutes (5,585 s user and 28 s system). signoff/akimbo.toml took about 15 minutes of that, its longest jobs being the noise bench at ss_hot and the whole monitor (about 4 minutes a corner), and signoff/core.toml about 4 minutes. `signoff run signoff/core.toml` ends in SIGNOFF PASS and `signoff run signoff/akimbo.toml` in SIGNOFF OPEN, with the model and flow rows open.
 
