@@ -443,21 +443,17 @@ head xrz top PC3 NZ
 # caps over the hold-cap row
 set base [expr {$y + 1.6}]
 set x 0
-set x [expr {[cmim xchold $chold_size $x $base] + 1.5}]
-plate xchold PC3 VCAP -6
-bottom xchold PC3 VSS 6
-set x [expr {[cmim xcbp 20 $x $base] + 1.5}]
-plate xcbp PC3 VDD -5
-bottom xcbp PC3 VBP 5
-set x [expr {[cmim xcbpc 20 $x $base] + 1.5}]
-plate xcbpc PC3 VDD -5
-bottom xcbpc PC3 VBPC 5
-set x [expr {[cmim xcdly 10 $x $base] + 1.5}]
-plate xcdly PC3 DN -2.5
-bottom xcdly PC3 VSS 2.5
-set x [expr {[cmim xcc 10 $x $base] + 1.5}]
-plate xcc PC3 NZ -2.5
-bottom xcc PC3 VIN 2.5
+# name, side, top plate, bottom plate, tap offset from the middle
+foreach {name side top bottom_net offset} [list \
+        xchold $chold_size VCAP VSS 6 \
+        xcbp 20 VDD VBP 5 \
+        xcbpc 20 VDD VBPC 5 \
+        xcdly 10 DN VSS 2.5 \
+        xcc 10 NZ VIN 2.5] {
+    set x [expr {[cmim $name $side $x $base] + 1.5}]
+    plate $name PC3 $top -$offset
+    bottom $name PC3 $bottom_net $offset
+}
 set converter_top [expr {$base + 30}]
 
 # risers of the converter and buffer
