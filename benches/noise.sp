@@ -55,10 +55,7 @@ xconv_core CUP CUPB CCLK CRSTCAP CVCAP CVIN CVBP CVBPC CVREF 0 0 VDD 0 0 0 0 0
 xconv_flash CVIN CTAP1 CTAP2 CTAP3 CTAP4 CTAP5 CTAP6 CTAP7 CTAP8 CTAP9 CTAP10 CTAP11 CTAP12 CTAP13 CTAP14 CTAP15
 + CCLK CVBP CT1 CT2 CT3 CT4 CT5 CT6 CT7 CT8 CT9 CT10 CT11 CT12 CT13 CT14 CT15 VDD 0 flash
 
-* kit cap of the hold cap's size, for C at this corner, and a 1 kOhm whose
-* thermal noise gives kT at the simulated temperature
-vcap_probe cap_probe 0 dc 0 ac 1
-xcap_probe cap_probe 0 cap_cmim w=25.05u l=25.05u m=1
+* a 1 kOhm whose thermal noise gives kT at the simulated temperature
 rthermal thermal_probe 0 1k
 
 .control
@@ -82,9 +79,17 @@ echo "deciding comparator $cmp at VIN $&vin_level V"
 * preamp gain from the flash input
 ac lin 1 1meg 1meg
 let preamp_gain = abs(v(xflash.xcmp{$cmp}.po_p) - v(xflash.xcmp{$cmp}.po_n))
-let hold_cap = abs(imag(i(vcap_probe))) / (2 * pi * 1e6)
 set preamp_gain = "$&preamp_gain"
+
+* hold node capacitance, from the hold source through rhold: 1 / H = 1 + j w R C
+* It takes in the cap_cmim, the switches, vbuf's input and, when extracted, the wiring.
+alter @vhold[acmag] = 1
+alter @vprobe[acmag] = 0
+ac lin 1 1meg 1meg
+let hold_cap = imag(1 / v(VCAP)) / (2 * pi * 1e6 * @rhold[resistance])
 set hold_cap = "$&hold_cap"
+alter @vhold[acmag] = 0
+alter @vprobe[acmag] = 1
 
 * hold noise, integrated from 1 MHz (slower noise is common to the reference
 * and the measured pulses, taken 50 to 150 ns apart) to 10 GHz (beyond every pole)
@@ -118,6 +123,8 @@ let noise_source_mv = sqrt($source_density ^ 2 * 1.6e-9 / 2) / $hold_cap * 1e3
 
 let gain_mv_per_ps = (hold_long - hold_short) * 1e3 / 600
 
+let hold_cap_ff = $hold_cap * 1e15
+echo "hold_cap_ff = $&hold_cap_ff"
 echo "noise_hold_mv = $&noise_hold_mv"
 echo "noise_source_mv = $&noise_source_mv"
 echo "gain_mv_per_ps = $&gain_mv_per_ps"

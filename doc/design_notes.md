@@ -76,6 +76,8 @@ The hold levels of the gain bench move by up to 0.2 mV between step settings wit
 
 **Ladder settling on the extracted core.** The chains, the switch hubs and the taps run along long channel tracks, which add capacitance to a string of about 550 Ohm a segment. A move from window 0 to 7 settles in 18.3 ns at tt and 22.5 to 22.7 ns at ss_cold and ff_cold (15.3 ns at tt on the schematic), against the 20 ns budget. After the flash's kickback the taps settle in 10.7 to 13.4 ns at the locked corners but 23.7 ns at the ff_wcs_hot crossing. Both stay within the 25 ns before the next decision, and the monitor's codes are right at every locked corner, but the budgets are missed and listed as open. vbuf's phase margin fell from 68.6 to 61.9 deg at ff_cold with the extracted wiring, still above its row.
 
+**Hold cap's size written twice.** The noise bench took C for kT/C and the source's charge noise from a separate kit cap of the hold cap's size, so every re-centring of the hold cap had to be copied into the bench, and the figure left out the switches, vbuf's input and the extracted wiring. The bench now measures the hold node itself through its 100 MOhm hold resistor (1/H = 1 + jwRC at 1 MHz) and prints hold_cap_ff: 989 fF at tt and 1086 fF at ss_hot on the extracted core. The noise estimate at ss_hot moved from 2.065 to 2.041 ps.
+
 ## Schematics
 
 **Leaf schematics drawn by topology.** The five leaves were redrawn by hand in xschem, replacing sheets that a script had written as grids of devices joined by labels. Each redrawn leaf netlists to the same circuit as before: the sorted device lines (names, models, sizes, junction areas) and the subcircuit lines are identical, and netgen reports a unique match against the previous netlists.
