@@ -36,7 +36,7 @@ START and STOP always frame one pulse from one path. The IP never sees the data 
 
 ## Results
 
-Every figure below comes from one run of `make test` (which runs `signoff run` on signoff/akimbo.toml and signoff/core.toml) on a clean clone of commit 2f2fae9, at the corners of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). In every transistor bench the core (pvc, vbuf and the ladder) is simulated from its extracted layout (capacitance only), and the pulse converter, the comparators and the kit's logic cells from their schematics. signoff labels such mixed runs "schematic". The whole-circuit rows run every block on transistors with the controller in d_cosim.
+Every figure below comes from one run of `make test` (which runs `signoff run` on signoff/akimbo.toml and signoff/core.toml) on a clean clone of commit a646020, at the corners of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). In every transistor bench the core (pvc, vbuf and the ladder) is simulated from its extracted layout (capacitance only), and the pulse converter, the comparators and the kit's logic cells from their schematics. signoff labels such mixed runs "schematic". The whole-circuit rows run every block on transistors with the controller in d_cosim.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
@@ -45,8 +45,8 @@ Every figure below comes from one run of `make test` (which runs `signoff run` o
 | 150 ps skew error, typical | 45 ps or less | 0 ps (SKEW reads +4 and -4) | tt | extracted core, whole circuit |
 | 150 ps skew error, every corner | 65 ps or less | 37.5 ps (SKEW reads +3 and -3) | worst at ss_cold | extracted core, whole circuit |
 | Comparator offset sigma, 30 fixed-seed samples | 2 mV or less | 0.88 to 1.08 mV | every corner, worst at ff_cold | schematic |
-| Time noise, estimate from .noise | 5 ps rms or less | 2.07 ps | ss_hot | extracted core |
-| Time noise, stretch | 3 ps rms or less | 2.07 ps | ss_hot | extracted core |
+| Time noise, estimate from .noise | 5 ps rms or less | 2.04 ps | ss_hot | extracted core |
+| Time noise, stretch | 3 ps rms or less | 2.04 ps | ss_hot | extracted core |
 | Power of a whole measurement at 20 MHz | 1.2 mW or less | 0.957 mW | tt | extracted core, whole circuit |
 | vbuf phase margin with the flash as load | 60 deg or more | 63.4 to 71.9 deg | every corner, worst at ff_cold | extracted core |
 | Controller bench mismatches | 0 | 0 | Verilator | RTL |
@@ -86,7 +86,7 @@ Other targets:
 
 `signoff` is the project's sign-off tool and must be installed. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each row with its reason. The locked corners and limits are in `signoff/akimbo.limits.toml` (the whole monitor) and `signoff/core.limits.toml` (the drawn core), exact copies of the locked files, and `signoff run` compares them itself.
 
-CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone of commit 2f2fae9 with an empty HOME, on this 8-core machine with nothing else running, it took 19 min 18 s of wall time and 93 CPU-minutes (5,585 s user and 28 s system). signoff/akimbo.toml took about 15 minutes of that, its longest jobs being the noise bench at ss_hot and the whole monitor (about 4 minutes a corner), and signoff/core.toml about 4 minutes. `signoff run signoff/core.toml` ends in SIGNOFF PASS and `signoff run signoff/akimbo.toml` in SIGNOFF OPEN, with the model and flow rows open.
+CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone of commit a646020 with an empty HOME, on this 8-core machine with nothing else running, it took 18 min 31 s of wall time and 90 CPU-minutes (5,398 s user and 26 s system). signoff/akimbo.toml took about 15 minutes of that, its longest jobs being the noise bench at ss_hot and the whole monitor (about 4 minutes a corner), and signoff/core.toml about 4 minutes. `signoff run signoff/core.toml` ends in SIGNOFF PASS and `signoff run signoff/akimbo.toml` in SIGNOFF OPEN, with the model and flow rows open.
 
 ## Folders
 
