@@ -1,0 +1,1 @@
+"""Behavioural model of the akimbo-gauge skew monitor."""
