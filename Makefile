@@ -13,7 +13,7 @@ W1 ?= 1.00n
 W2 ?= 1.15n
 CORNER ?= tt
 
-.PHONY: all netlists typ skew corners crossings mc FORCE test pytest signoff pending pex model datasheet clean
+.PHONY: all netlists typ skew corners crossings mc FORCE test pytest signoff pending pex flow model datasheet clean
 all: netlists cosim build/layout/core.gds
 
 netlists: $(NETLISTS) build/core/core.spice
@@ -100,6 +100,10 @@ test: all
 	$(MAKE) pytest
 	$(MAKE) signoff
 	$(MAKE) pending
+
+# controller through the stock flow, timed at the slow and fast corners, in build/flow
+flow:
+	bash flow/run.sh
 
 model datasheet:
 	@echo "make $@: this part is not built yet (listed in signoff/pending)"; exit 1

@@ -1,0 +1,12 @@
+# Timing repair on the built clock tree
+
+set ::clock_tree_built 1
+source $::env(CONTROLLER_SDC)
+
+repair_timing_helper
+
+set_placement_padding -global \
+    -left $::env(CELL_PAD_IN_SITES_DETAIL_PLACEMENT) \
+    -right $::env(CELL_PAD_IN_SITES_DETAIL_PLACEMENT)
+detailed_placement
+check_placement -verbose
