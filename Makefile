@@ -105,8 +105,12 @@ test: all
 flow:
 	bash flow/run.sh
 
-model datasheet:
+model:
 	@echo "make $@: this part is not built yet (listed in signoff/pending)"; exit 1
+
+# doc/datasheet.md and its plots from the runs that make test leaves in build/signoff
+datasheet:
+	python3 datasheet/build.py --runs build/signoff --output doc
 
 # extracted core: match, wiring capacitance, and the gain bench on it at tt
 pex: netlists build/layout/core.gds

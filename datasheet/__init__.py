@@ -1,0 +1,1 @@
+"""Datasheet of akimbo-gauge, generated from the last sign-off runs."""
