@@ -13,7 +13,7 @@ W1 ?= 1.00n
 W2 ?= 1.15n
 CORNER ?= tt
 
-.PHONY: all netlists typ skew corners crossings mc FORCE test pytest signoff pending pex flow model datasheet clean
+.PHONY: all netlists typ skew corners crossings mc FORCE test pytest signoff pending pex flow model model-check datasheet clean
 all: netlists cosim build/layout/core.gds
 
 netlists: $(NETLISTS) build/core/core.spice
@@ -105,8 +105,20 @@ test: all
 flow:
 	bash flow/run.sh
 
-model:
-	@echo "make $@: this part is not built yet (listed in signoff/pending)"; exit 1
+# model bench at one corner: the agreement sweep, then two seeded samples of 1000 draws each
+MODEL_RUN = build/model
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_RUN)
+	@grep -h -E '^(transition_error_lsb|skew_error_3sigma_lsb) =' $(MODEL_RUN)/spec/model/$(CORNER)*/command.log
+
+# model against the monitor's mismatch draws of make mc, outside CI: the model bench at the
+# same seeds, then a table of predicted and recorded codes
+MODEL_CHECK_RUNS := $(MC_MONITOR_CORNERS:%=build/model_check/%)
+model-check: $(MODEL_CHECK_RUNS)
+	python3 benches/record_model_check.py --mismatch doc/mismatch.md --runs $(MODEL_CHECK_RUNS) --output doc/model_check.md
+
+build/model_check/%: all FORCE
+	signoff sim $(CONFIG) model --corner $* --samples 5 --out $@
 
 # doc/datasheet.md and its plots from the runs that make test leaves in build/signoff
 datasheet:

@@ -4,6 +4,7 @@
 .include ../netlist/flash.spice
 
 .param hold_level=0.15
+.csparam conversion_gain=1
 
 vsupply VDD 0 {vdd}
 vref vref_source 0 0.5
@@ -108,26 +109,32 @@ setplot previous
 let density = onoise_spectrum[0]
 set source_density = "$&density"
 
-* conversion gain from 0.7 and 1.3 ns pulses, 0.5 ns before each decision
-save CVIN
-tran 20p 200n 0 100p
-meas tran hold_short find v(CVIN) at=149.5n
-meas tran hold_long find v(CVIN) at=199.5n
-
 * band noise and kT/C in quadrature, referred to the flash input
 let kt = $thermal_density ^ 2 / (4 * 1e3)
-let noise_hold_mv = sqrt(($output_noise / $preamp_gain) ^ 2 + kt / $hold_cap) * 1e3
+let noise_band_mv = $output_noise / $preamp_gain * 1e3
+let noise_ktc_mv = sqrt(kt / $hold_cap) * 1e3
+let noise_hold_mv = sqrt(noise_band_mv ^ 2 + noise_ktc_mv ^ 2)
 
 * charge noise over a 1.6 ns pulse: sigma_V = sqrt(S_i * T / 2) / C, S_i one-sided in A^2/Hz
 let noise_source_mv = sqrt($source_density ^ 2 * 1.6e-9 / 2) / $hold_cap * 1e3
 
-let gain_mv_per_ps = (hold_long - hold_short) * 1e3 / 600
-
 let hold_cap_ff = $hold_cap * 1e15
 echo "hold_cap_ff = $&hold_cap_ff"
+echo "noise_band_mv = $&noise_band_mv"
+echo "noise_ktc_mv = $&noise_ktc_mv"
 echo "noise_hold_mv = $&noise_hold_mv"
 echo "noise_source_mv = $&noise_source_mv"
-echo "gain_mv_per_ps = $&gain_mv_per_ps"
+
+* conversion gain from 0.7 and 1.3 ns pulses, 0.5 ns before each decision
+* The model bench clears conversion_gain, since it measures the gain in a run of its own.
+if conversion_gain
+  save CVIN
+  tran 20p 200n 0 100p
+  meas tran hold_short find v(CVIN) at=149.5n
+  meas tran hold_long find v(CVIN) at=199.5n
+  let gain_mv_per_ps = (hold_long - hold_short) * 1e3 / 600
+  echo "gain_mv_per_ps = $&gain_mv_per_ps"
+end
 .endc
 
 .end

@@ -22,7 +22,13 @@ class FrontEnd:
 
     @classmethod
     def from_parameters(cls, parameters):
-        return cls(parameters.widths_ns, parameters.levels_mv, parameters.empty_mv,
+        """The level that the comparators weigh against their static taps.
+
+        The step of VIN after a pulse pulls every tap up through the preamps' input pairs, and
+        the taps are still on their way back at the decision, so that shift is taken off VIN.
+        """
+        return cls(parameters.widths_ns, parameters.levels_mv - parameters.tap_shift_mv,
+                   parameters.empty_mv - parameters.empty_tap_shift_mv,
                    parameters.band_mv, parameters.ktc_mv, parameters.source_mv_at_1p6ns)
 
     def level(self, width_ns):

@@ -23,6 +23,8 @@ class Parameters:
     widths_ns: np.ndarray
     levels_mv: np.ndarray
     empty_mv: float
+    tap_shift_mv: np.ndarray
+    empty_tap_shift_mv: float
     taps_mv: np.ndarray
     offsets_mv: np.ndarray
     band_mv: float
@@ -66,16 +68,22 @@ def from_dict(content, source="parameters"):
     widths = _array(front_end, "width_ns", source, "front_end.width_ns")
     levels = _array(front_end, "level_mv", source, "front_end.level_mv")
     empty = _number(front_end, "empty_mv", source, name="front_end.empty_mv")
+    tap_shift = _array(front_end, "tap_shift_mv", source, "front_end.tap_shift_mv")
+    empty_tap_shift = _number(front_end, "empty_tap_shift_mv", source,
+                              name="front_end.empty_tap_shift_mv")
     if widths.ndim != 1 or widths.size < 2:
         raise ParameterError(f"{source}: front_end.width_ns needs at least two widths")
     if levels.shape != widths.shape:
         raise ParameterError(f"{source}: front_end.level_mv has {levels.size} values "
                              f"for {widths.size} widths")
+    if tap_shift.shape != widths.shape:
+        raise ParameterError(f"{source}: front_end.tap_shift_mv has {tap_shift.size} values "
+                             f"for {widths.size} widths")
     if np.any(np.diff(widths) <= 0):
         raise ParameterError(f"{source}: front_end.width_ns must increase: {widths.tolist()}")
-    if np.any(np.diff(levels) <= 0):
-        raise ParameterError(f"{source}: front_end.level_mv must increase with width, "
-                             f"or no width can be found for a level: {levels.tolist()}")
+    if np.any(np.diff(levels - tap_shift) <= 0):
+        raise ParameterError(f"{source}: front_end.level_mv less tap_shift_mv must increase "
+                             f"with width, or no width can be found for a level: {levels.tolist()}")
 
     taps = _array(ladder, "taps_mv", source, "ladder.taps_mv")
     if taps.shape != (WINDOWS, TAPS):
@@ -97,6 +105,7 @@ def from_dict(content, source="parameters"):
 
     return Parameters(corner=corner, seed=seed, temp_c=temp_c, lsb_ps=lsb_ps,
                       widths_ns=widths, levels_mv=levels, empty_mv=empty,
+                      tap_shift_mv=tap_shift, empty_tap_shift_mv=empty_tap_shift,
                       taps_mv=taps, offsets_mv=offsets,
                       band_mv=band, ktc_mv=ktc, source_mv_at_1p6ns=source_noise)
 

@@ -611,3 +611,32 @@ def test_controller_rtl_agrees(tmp_path):
     assert set(model.window.tolist()) == set(range(8))
     assert model.cal_err.any() and model.range_err.any()
     assert (model.skew < 0).any() and (model.skew > 0).any()
+
+
+# tap shift at the decision
+
+def test_tap_shift_lowers_the_level_that_the_comparators_see():
+    content = json.loads(IDEAL.read_text())
+    content["front_end"]["tap_shift_mv"] = [1.0, 2.0, 3.0, 3.0, 4.0]
+    content["front_end"]["empty_tap_shift_mv"] = -0.5
+    shifted = Instance.from_parameters(from_dict(content)).front_end
+    plain = Instance.from_parameters(load(IDEAL)).front_end
+    widths = np.array([0.4, 0.7, 1.0, 1.3, 1.6])
+    assert plain.level(widths) - shifted.level(widths) == pytest.approx([1.0, 2.0, 3.0, 3.0, 4.0])
+    assert shifted.level(1.15) == pytest.approx(plain.level(1.15) - 3.0)
+    assert shifted.level(math.nan) == pytest.approx(plain.level(math.nan) + 0.5)
+
+
+@pytest.mark.parametrize("value", [[1.0, 2.0, 3.0], "3", [1.0, 2.0, math.nan, 3.0, 4.0]])
+def test_tap_shift_that_cannot_be_used_fails(value):
+    content = json.loads(IDEAL.read_text())
+    content["front_end"]["tap_shift_mv"] = value
+    with pytest.raises(ParameterError):
+        from_dict(content)
+
+
+def test_tap_shift_is_required():
+    content = json.loads(IDEAL.read_text())
+    del content["front_end"]["empty_tap_shift_mv"]
+    with pytest.raises(ParameterError):
+        from_dict(content)

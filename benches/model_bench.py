@@ -1,0 +1,320 @@
+"""Model bench: this corner's block runs, the model's parameter file and the model's figures.
+
+With a seed (SIGNOFF_SEED) it prints skew_error_3sigma_lsb from 1000 draws around the
+parameters measured in this sample. Without one it also sweeps the transistors' front end
+across the three code transitions next to the reference code and prints transition_error_lsb.
+"""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import flash, mismatch  # noqa: E402
+from model.instance import Instance, search, transitions  # noqa: E402
+from model.parameters import load  # noqa: E402
+
+DECKS = ROOT / "benches" / "model"
+FLASH = ROOT / "netlist" / "flash.spice"
+WIDTHS_NS = [0.4, 0.7, 1.0, 1.3, 1.6]
+LSB_PS = 37.5
+TAPS = 15
+
+# agreement sweep: 33 conversions in 0.1 LSB steps, split over parallel decks
+SWEEP_STEPS = 33
+SWEEP_STEP_LSB = 0.1
+SWEEP_DECKS = 3
+OFFSET_RANGE_MV = 20.0
+
+ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|"
+                   r"timestep too small|no such command|unable to open|undefined parameter|"
+                   r"measure\s+\S+\s+failed|failed!", re.I | re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def stdcells():
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def write_deck(folder, name, source, header, netlist, replace=None):
+    """A deck for this corner: the bench's body after signoff's models and cells.
+
+    The body's own .include of the core is dropped, since the netlist holds this run's core,
+    and the flash is included from the project. replace swaps whole lines, each of which
+    must be there.
+    """
+    replace = dict(replace or {})
+    body = []
+    for line in Path(source).read_text().splitlines()[1:]:
+        if line.startswith(".include ../netlist/"):
+            continue
+        body.append(replace.pop(line, line))
+    if replace:
+        raise BenchError(f"{source}: no line {next(iter(replace))!r}")
+    text = [f"* akimbo-gauge model bench: {name}",
+            f".include {header}",
+            f".include {stdcells()}",
+            f".include {netlist}",
+            f".include {FLASH}",
+            *body]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(text) + "\n")
+    return deck
+
+
+def values_of(text):
+    """name = value lines of an ngspice log, read as numbers where they are needed."""
+    return dict(VALUE.findall(text))
+
+
+def check_log(name, text):
+    match = ERROR.search(text)
+    if match:
+        line = text[:match.end()].splitlines()[-1] if text[:match.end()] else match.group(0)
+        raise BenchError(f"{name}: ngspice reported: {line.strip()}")
+
+
+def run_deck(deck):
+    log = deck.with_suffix(".log")
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text()
+    if status != 0:
+        raise BenchError(f"{deck.name}: ngspice exited with {status}")
+    check_log(deck.name, text)
+    return values_of(text)
+
+
+def need(values, name, deck):
+    if name not in values:
+        raise BenchError(f"{deck}: no value for {name}")
+    try:
+        value = float(values[name])
+    except ValueError:
+        raise BenchError(f"{deck}: unreadable value {name} = {values[name]}") from None
+    if not np.isfinite(value):
+        raise BenchError(f"{deck}: {name} = {values[name]}")
+    return value
+
+
+# block runs of this corner and sample
+
+def front_end(values):
+    names = [f"{width:.1f}".replace(".", "p") for width in WIDTHS_NS]
+    return {"width_ns": WIDTHS_NS,
+            "level_mv": [need(values, "level_mv_" + name, "frontend") for name in names],
+            "empty_mv": need(values, "empty_mv", "frontend"),
+            "tap_shift_mv": [need(values, "tap_shift_mv_" + name, "frontend") for name in names],
+            "empty_tap_shift_mv": need(values, "empty_tap_shift_mv", "frontend")}
+
+
+def ladder(values):
+    return {"taps_mv": [[need(values, f"tap_mv_{k}_{j}", "ladder") for j in range(1, TAPS + 1)]
+                        for k in range(8)]}
+
+
+def comparators(values):
+    offsets = [need(values, f"offset_mv_{j}", "thresholds") for j in range(1, TAPS + 1)]
+    edge = [j + 1 for j, offset in enumerate(offsets) if abs(offset) > OFFSET_RANGE_MV - 0.1]
+    if edge:
+        raise BenchError(f"thresholds: comparators {edge} lie at the edge of the "
+                         f"+-{OFFSET_RANGE_MV:g} mV bisection range")
+    return {"offsets_mv": offsets}
+
+
+def noise(values):
+    return {"band_mv": need(values, "noise_band_mv", "noise"),
+            "ktc_mv": need(values, "noise_ktc_mv", "noise"),
+            "source_mv_at_1p6ns": need(values, "noise_source_mv", "noise")}
+
+
+def block_runs(folder, header, netlist):
+    sources = {"frontend": DECKS / "frontend.sp", "noise": ROOT / "benches" / "noise.sp",
+               "ladder": DECKS / "ladder.sp", "thresholds": DECKS / "thresholds.sp"}
+    # the noise bench's own conversion-gain transient is left out here
+    replace = {"noise": {".csparam conversion_gain=1": ".csparam conversion_gain=0"}}
+    decks = {name: write_deck(folder, name, source, header, netlist, replace.get(name))
+             for name, source in sources.items()}
+    with ThreadPoolExecutor(parallel_decks()) as pool:
+        results = dict(zip(decks, pool.map(run_deck, decks.values())))
+    return {"front_end": front_end(results["frontend"]), "ladder": ladder(results["ladder"]),
+            "comparators": comparators(results["thresholds"]), "noise": noise(results["noise"])}
+
+
+# agreement sweep on the transistors
+
+def sweep_widths(instance, window, reference_ns):
+    """Widths of the sweep, in 0.1 LSB steps of this corner, centred on the middle one of the
+    three transitions next to the reference's count, and the LSB in ps."""
+    widths, _ = transitions(instance, window)
+    _, t_ref = search(instance, reference_ns)
+    # one tap step of this window at the local gain
+    lsb_ps = float(np.mean(np.diff(instance.taps_mv[window])) / instance.front_end.gain(reference_ns)) * 1e3
+    # the reference count's two edges, and the nearer of the next ones out
+    below, above = t_ref, t_ref + 1
+    candidates = [j for j in (below - 1, above + 1) if 1 <= j <= TAPS]
+    third = min(candidates, key=lambda j: abs(widths[j - 1] - reference_ns))
+    chosen = sorted([j for j in (below, above, third) if 1 <= j <= TAPS])
+    middle = widths[chosen[len(chosen) // 2] - 1]
+    steps = np.arange(SWEEP_STEPS) - SWEEP_STEPS // 2
+    return middle + steps * SWEEP_STEP_LSB * lsb_ps * 1e-3, chosen, widths, lsb_ps
+
+
+def pulses(widths, window):
+    """START and STOP sources: two reset cycles, a first pulse in the second one so the
+    bias carries the memory of a pulse, then one conversion a cycle from 128 ns."""
+    starts = [78.0] + [128.0 + 50.0 * i for i in range(len(widths))]
+    lengths = [widths[0]] + list(widths)
+    start = ["vstart start_source 0 pwl(0 0"]
+    stop = ["vstop stop_source 0 pwl(0 0"]
+    for at, width in zip(starts, lengths):
+        start.append(f"+ {at:.4f}n 0 {at + 0.1:.4f}n {{vdd}} {at + 12:.4f}n {{vdd}} {at + 12.1:.4f}n 0")
+        edge = at + width
+        stop.append(f"+ {edge:.4f}n 0 {edge + 0.1:.4f}n {{vdd}} {at + 12:.4f}n {{vdd}} {at + 12.1:.4f}n 0")
+    return "\n".join(start + [")"] + stop + [")",
+                     f".param window={window}", f".csparam conversions={len(widths)}"]) + "\n"
+
+
+def sweep_deck(folder, part, widths, window, header, netlist):
+    sub = folder / f"sweep{part}"
+    sub.mkdir(exist_ok=True)
+    (sub / "sweep_pulses.spice").write_text(pulses(widths, window))
+    return write_deck(sub, "sweep", DECKS / "sweep.sp", header, netlist)
+
+
+def counts(values, conversions, deck):
+    """Thermometer counts of the transistors' decisions, through the controller's encoder."""
+    bits = np.array([[need(values, f"bit_{i}_{j}", deck) for j in range(1, TAPS + 1)]
+                     for i in range(conversions)]) > 0.5
+    return np.asarray(flash.count(bits), dtype=int)
+
+
+def transistor_transitions(widths, codes, chosen):
+    """Width midway between the last conversion below count j and the first at or above it."""
+    found = {}
+    for j in chosen:
+        above = np.nonzero(codes >= j)[0]
+        if len(above) == 0 or above[0] == 0:
+            found[j] = None
+            continue
+        first = above[0]
+        found[j] = (widths[first - 1] + widths[first]) / 2
+    return found
+
+
+def transition_errors(measured, model_widths, chosen, lsb_ps):
+    """Distance in LSB between each transistor transition and the model's. One outside the
+    sweep counts as the sweep's half span plus a step, the least it can be."""
+    errors = []
+    for j in chosen:
+        if measured[j] is None:
+            errors.append((SWEEP_STEPS // 2 + 1) * SWEEP_STEP_LSB)
+        else:
+            errors.append(abs(measured[j] - model_widths[j - 1]) * 1e3 / lsb_ps)
+    return errors
+
+
+def agreement(folder, instance, header, netlist):
+    window, t_ref = search(instance, mismatch.REFERENCE_NS)
+    widths, chosen, model_widths, lsb_ps = sweep_widths(instance, window, mismatch.REFERENCE_NS)
+    parts = np.array_split(widths, SWEEP_DECKS)
+    decks = [sweep_deck(folder, part, list(chunk), window, header, netlist)
+             for part, chunk in enumerate(parts)]
+    with ThreadPoolExecutor(parallel_decks()) as pool:
+        results = list(pool.map(run_deck, decks))
+    codes = np.concatenate([counts(values, len(chunk), f"sweep{part}")
+                            for part, (values, chunk) in enumerate(zip(results, parts))])
+    levels = np.concatenate([[need(values, f"level_mv_{i}", f"sweep{part}") for i in range(len(chunk))]
+                             for part, (values, chunk) in enumerate(zip(results, parts))])
+
+    lines = [f"sweep_window = {window}", f"sweep_t_ref = {t_ref}", f"sweep_lsb_ps = {lsb_ps:.4f}"]
+    for width, code, level in zip(widths, codes, levels):
+        lines.append(f"note: sweep {width:.5f} ns reads t = {code} at {level:.3f} mV")
+    measured = transistor_transitions(widths, codes, chosen)
+    errors = transition_errors(measured, model_widths, chosen, lsb_ps)
+    for j, error in zip(chosen, errors):
+        if measured[j] is None:
+            lines.append(f"note: transition {j} lies outside the sweep; its error is at least {error:.2f} LSB")
+        else:
+            lines.append(f"transition_{j}_transistors_ns = {measured[j]:.5f}")
+        lines.append(f"transition_{j}_model_ns = {model_widths[j - 1]:.5f}")
+    lines.append(f"transition_error_lsb = {max(errors):.4f}")
+    np.savetxt(folder / "sweep.csv", np.column_stack([widths, codes, levels]), delimiter=",",
+               header="width_ns,count,level_mv", comments="", fmt=["%.6f", "%d", "%.4f"])
+    return lines
+
+
+def running_simulations():
+    """ngspice processes running on this machine now."""
+    count = 0
+    for comm in Path("/proc").glob("[0-9]*/comm"):
+        try:
+            count += comm.read_text().strip() == "ngspice"
+        except OSError:
+            continue
+    return count
+
+
+def parallel_decks():
+    """Decks to run side by side: up to four, on the cores that other runs leave idle.
+
+    Under signoff every other run holds a core, so the decks only spread out on idle ones.
+    """
+    idle = (os.cpu_count() or 1) - running_simulations()
+    return max(1, min(4, idle))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    seed = os.environ.get("SIGNOFF_SEED", "")
+
+    measured = block_runs(folder, header, netlist)
+    parameters = {"corner": os.environ["SIGNOFF_CORNER"], "seed": int(seed) if seed else None,
+                  "temp_c": float(os.environ["SIGNOFF_TEMP"]), "lsb_ps": LSB_PS, **measured}
+    path = folder / "parameters.json"
+    path.write_text(json.dumps(parameters, indent=1) + "\n")
+    loaded = load(path)
+    instance = Instance.from_parameters(loaded)
+
+    window, t_ref = search(instance, mismatch.REFERENCE_NS)
+    print(f"reference_window = {window}")
+    print(f"reference_t = {t_ref}")
+
+    if loaded.seed is not None:
+        result = mismatch.draw(loaded)
+        bounds = mismatch.bound(result.errors_lsb)
+        mismatch.write_errors(folder / "errors.csv", result)
+        print(f"offset_sigma_mv = {result.offset_sigma_mv:.4f}")
+        print(f"sub_sigma_rel = {result.sub_sigma:.5f}")
+        print(f"coarse_sigma_rel = {result.coarse_sigma:.5f}")
+        print(f"range_err_draws = {int(np.sum(result.measurement.range_err))}")
+        print(f"cal_err_draws = {int(np.sum(result.measurement.cal_err))}")
+        for position, value in enumerate(bounds):
+            print(f"note: position {position}, data {result.data_ns[position]:.5f} ns, bound {value:g} LSB")
+        print(f"skew_error_3sigma_lsb = {mismatch.worst(bounds):g}")
+    else:
+        for line in agreement(folder, instance, header, netlist):
+            print(line)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, KeyError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
