@@ -612,11 +612,10 @@ foreach name {dummy8_0 dummy1_0 dummy1_1 dummy8_1} {
 set base [expr {$y + 1.6}]
 set x 0
 for {set j 1} {$j <= 15} {incr j} {
-    set x [expr {[cmim xc$j 8.5 $x $base] + 1.3}]
+    set x [expr {[cmim xc$j 6.0 $x $base] + 1.3}]
     plate xc$j LC5 TAP$j -2
     bottom xc$j LC5 VSS 2.5
 }
-set ladder_top [expr {$base + 9.7}]
 
 # risers of the ladder
 for {set k 0} {$k < 8} {incr k} {

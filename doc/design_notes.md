@@ -97,3 +97,11 @@ The hold levels of the gain bench move by up to 0.2 mV between step settings wit
 **Hold cap re-centred.** Extraction adds 32.4 fF of wiring on VCAP. Centred at 0.184 mV/ps at tt (hold cap 25.17 um square), the extracted core read 0.1620 mV/ps at ss_cold, 1.2% above the row, and 0.2025 mV/ps at ff_cold, because the segment gains scatter by up to 1% with the integration's own step choices (0.25 mV on a hold level). A 25.05 um hold cap moved ss_cold to 0.1642 and ff_cold to 0.2040. The comparator's later output caps cut the kickback into the flash input and raised the gain by another 1%, to 0.1868 to 0.1890 mV/ps at tt, with ss_cold at 0.1658 (3.6% inside the row) and ff_cold at 0.2030 (3.3% inside), from `signoff sim signoff/akimbo.toml gain` on the extracted core.
 
 **RSTCAP delay doubled by wiring.** The delay chain's small inverters (0.3 to 1 um) drive nets that run along the channel tracks. In the first placement those nets carried 100 to 156 fF, and RSTCAP came so late that the gain bench's delay measure found no edge. With the clock logic placed first in its rows they carry 44 to 56 fF, and the extracted delay is 11.2 ns at tt, 15.4 to 16.0 ns at the slow corners and 8.4 ns at ff_cold (5.3 ns at tt on the schematic). The reset window at ss_cold is then about 9 ns, and the conversion after a lost STOP still comes within 1.05 mV of a clean one at every corner (overload_error_mv). Local wiring of the delay chain would bring the delay back towards the schematic's.
+
+## Model
+
+**Taps pulled up at the decision.** The first agreement sweep at tt put every transistor transition about 20 ps (0.65 LSB) after the model's, though the sweep's hold levels matched the model's front end within 1.4 mV. The taps were not where the ladder's operating point puts them. When VIN steps up after a pulse, the preamps' input pairs pull every tap up by about 7 mV, and at the decision, 22 ns after the pulse, the taps are still about 3 mV high (TAP5 read 254.8 mV at 149.5 ns against 251.7 mV at rest, and TAP4 moved by the same amount). The shift is common to all fifteen taps and grows with the step (1.2 mV after 0.4 ns, 3.9 mV after 1.6 ns), so it cancels in SKEW to within about 0.07 LSB but moves every absolute transition. The model's front-end run now measures the mean tap against its level at rest at each hold point (tap_shift_mv), and the model takes it off VIN. The same sweep then agreed to 0.05 LSB, the sweep's own resolution. The shift is a slower tail of the kickback than the ladder bench sees, which is also why the taps' 15 ns settling budget stays listed as open.
+
+**Output redirection in the control language.** `let bit = decision > half` in an ngspice control block wrote the value of `decision` to a file named half, because `>` redirects output there. Comparisons outside `if` use `gt`.
+
+**Threshold run time.** The first threshold deck biased the flash from a whole extracted core and took 6 minutes at tt for twelve bisection steps. Biasing it from four unit PMOS in a diode, as the offset bench does, and capping the step at 100 ps took it to 1.1 minutes with the same thresholds. The model's noise run also leaves out the noise bench's own conversion-gain transient, which took two thirds of that bench's time, because the model measures the gain in its front-end run.
