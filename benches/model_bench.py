@@ -10,6 +10,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -148,8 +150,7 @@ def block_runs(folder, header, netlist):
     replace = {"noise": {".csparam conversion_gain=1": ".csparam conversion_gain=0"}}
     decks = {name: write_deck(folder, name, source, header, netlist, replace.get(name))
              for name, source in sources.items()}
-    with ThreadPoolExecutor(parallel_decks()) as pool:
-        results = dict(zip(decks, pool.map(run_deck, decks.values())))
+    results = dict(zip(decks, run_decks(list(decks.values()))))
     return {"front_end": front_end(results["frontend"]), "ladder": ladder(results["ladder"]),
             "comparators": comparators(results["thresholds"]), "noise": noise(results["noise"])}
 
@@ -233,8 +234,7 @@ def agreement(folder, instance, header, netlist):
     parts = np.array_split(widths, SWEEP_DECKS)
     decks = [sweep_deck(folder, part, list(chunk), window, header, netlist)
              for part, chunk in enumerate(parts)]
-    with ThreadPoolExecutor(parallel_decks()) as pool:
-        results = list(pool.map(run_deck, decks))
+    results = run_decks(decks)
     codes = np.concatenate([counts(values, len(chunk), f"sweep{part}")
                             for part, (values, chunk) in enumerate(zip(results, parts))])
     levels = np.concatenate([[need(values, f"level_mv_{i}", f"sweep{part}") for i in range(len(chunk))]
@@ -268,13 +268,28 @@ def running_simulations():
     return count
 
 
-def parallel_decks():
-    """Decks to run side by side: up to four, on the cores that other runs leave idle.
+def run_decks(decks):
+    """Run decks side by side, up to four. Each waits for an idle core before it starts, except
+    when none of this run's decks is running, so the run always moves on. Under signoff every
+    other run holds a core, and the decks spread out only on the cores left idle."""
+    lock = threading.Lock()
+    running = [0]
 
-    Under signoff every other run holds a core, so the decks only spread out on idle ones.
-    """
-    idle = (os.cpu_count() or 1) - running_simulations()
-    return max(1, min(4, idle))
+    def start(deck):
+        while True:
+            with lock:
+                if running[0] == 0 or running_simulations() < (os.cpu_count() or 1):
+                    running[0] += 1
+                    break
+            time.sleep(2)
+        try:
+            return run_deck(deck)
+        finally:
+            with lock:
+                running[0] -= 1
+
+    with ThreadPoolExecutor(min(4, len(decks))) as pool:
+        return list(pool.map(start, decks))
 
 
 def main():

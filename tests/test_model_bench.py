@@ -122,3 +122,17 @@ def test_parameter_file_written_by_the_bench_loads(tmp_path):
     path = tmp_path / "parameters.json"
     path.write_text(json.dumps(content))
     assert load(path).corner == "tt"
+
+
+def test_decks_return_in_order_and_a_failure_is_raised(monkeypatch):
+    monkeypatch.setattr(bench, "running_simulations", lambda: 0)
+    monkeypatch.setattr(bench, "run_deck", lambda deck: {"deck": deck})
+    assert bench.run_decks(["a", "b", "c"]) == [{"deck": "a"}, {"deck": "b"}, {"deck": "c"}]
+
+    def fail(deck):
+        if deck == "b":
+            raise bench.BenchError("b failed")
+        return {}
+    monkeypatch.setattr(bench, "run_deck", fail)
+    with pytest.raises(bench.BenchError):
+        bench.run_decks(["a", "b"])

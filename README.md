@@ -63,7 +63,7 @@ Rows still open are listed in `signoff/pending`, which CI prints. At the crossin
 
 ## Getting started
 
-The kit, ngspice, xschem, Magic, Netgen, KLayout, Verilator, Icarus and `signoff` must be on the machine (`PDK_ROOT` defaults to /opt/pdk). Python needs pytest (requirements.txt).
+The kit, ngspice, xschem, Magic, Netgen, KLayout, Verilator, Icarus, OpenROAD-flow-scripts (`FLOW_HOME` defaults to /opt/orfs/flow) and `signoff` must be on the machine (`PDK_ROOT` defaults to /opt/pdk). Python needs pytest, numpy, scipy and matplotlib (requirements.txt).
 
 ```
 make typ     # the whole monitor at tt: each conversion's window and code, then the results
@@ -80,7 +80,10 @@ Other targets:
 | `make -j3 mc` | fixed-seed mismatch: comparator offset (30 samples a corner), ladder tap error (5 a corner), whole monitor (5 at tt and ss_hot), recorded in doc/mismatch.md |
 | `make pex` | extracts the drawn core with Magic, prints its wiring capacitance and reruns the gain bench on it at tt |
 | `make rtl-test` | the controller's directed tests in Icarus and Verilator |
-| `make model`, `make datasheet` | not built yet; they say so and exit non-zero |
+| `make model CORNER=ss_hot` | the model bench at one corner: the agreement sweep, then two seeded samples of 1000 draws, printing transition_error_lsb and skew_error_3sigma_lsb |
+| `make model-check` | the model bench at the seeds of the monitor's mismatch draws (tt and ss_hot), set against the draws recorded by make mc, in doc/model_check.md |
+| `make flow` | the controller through the kit's stock OpenROAD flow, timed at the slow and fast corners, in build/flow |
+| `make datasheet` | doc/datasheet.md and its plots, from the runs that `make test` leaves in build/signoff |
 
 ## Sign-off
 
@@ -96,7 +99,10 @@ CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone of c
 | netlist/ | flash, core and monitor in SPICE |
 | layout/ | the core's Magic script, the EXTBlock pass, the wiring report and the layout picture's script |
 | rtl/ | search controller and its d_cosim wrapper |
+| flow/ | the controller's configuration for the stock OpenROAD flow, its SDC and the script that runs and times it |
+| model/ | the behavioural model of errors and noise, in Python |
+| datasheet/ | the datasheet's generator and its fixed text |
 | benches/ | ngspice decks, the scripts that compute and record their figures, the shared cells and benches, and the crossing configuration |
 | signoff/ | the monitor's and the core's configurations, the locked limits copies and the pending list |
 | tests/ | pytest for the measurement and record scripts, controller benches, cases, planted faults |
-| doc/ | design review table, design notes, crossing and mismatch records, layout picture |
+| doc/ | datasheet and its plots, design review table, design notes, crossing, mismatch and model-check records, layout picture |
