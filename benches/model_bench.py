@@ -26,7 +26,7 @@ from model.parameters import load  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 FLASH = ROOT / "netlist" / "flash.spice"
-WIDTHS_NS = [0.4, 0.7, 1.0, 1.3, 1.6]
+WIDTHS_NS = [0.4, 0.8, 1.2, 1.6]
 LSB_PS = 37.5
 TAPS = 15
 

@@ -44,8 +44,8 @@ def test_a_clean_log_passes():
 
 
 def test_front_end_needs_every_width():
-    values = {f"level_mv_{name}": "100" for name in ("0p4", "0p7", "1p0", "1p3")}
-    values.update({f"tap_shift_mv_{name}": "1" for name in ("0p4", "0p7", "1p0", "1p3", "1p6")})
+    values = {f"level_mv_{name}": "100" for name in ("0p4", "0p8", "1p2")}
+    values.update({f"tap_shift_mv_{name}": "1" for name in ("0p4", "0p8", "1p2", "1p6")})
     values.update(empty_mv="50", empty_tap_shift_mv="0")
     with pytest.raises(bench.BenchError):
         bench.front_end(values)

@@ -105,3 +105,7 @@ The hold levels of the gain bench move by up to 0.2 mV between step settings wit
 **Output redirection in the control language.** `let bit = decision > half` in an ngspice control block wrote the value of `decision` to a file named half, because `>` redirects output there. Comparisons outside `if` use `gt`.
 
 **Threshold run time.** The first threshold deck biased the flash from a whole extracted core and took 6 minutes at tt for twelve bisection steps. Biasing it from four unit PMOS in a diode, as the offset bench does, and capping the step at 100 ps took it to 1.1 minutes with the same thresholds. The model's noise run also leaves out the noise bench's own conversion-gain transient, which took two thirds of that bench's time, because the model measures the gain in its front-end run.
+
+**Tap caps halved.** At the fast crossings with worst-case passives a window move settled in 21.2 ns (ff_wcs_cold) and 20.6 ns (ff_wcs_hot), against 20 ns. The tap caps (110 fF each) and the chains' channel wiring set that time. With 6 um caps (about 55 fF) the move settles in 19.2 and 18.4 ns there and 16.6 to 17.5 ns at the other crossings (`make crossings` at c2add1c). The tap kT/C rises from 0.22 to 0.32 mV at 125 C, and the noise estimate fell slightly, from 2.51 to 2.49 ps at ff_wcs_hot, because the flash samples less of the ladder's band. DRC and LVS stay clean.
+
+**Kickback tail.** Halving the tap caps left the settling after the flash's kickback where it was (23.6 ns at ff_wcs_hot, 21.7 ns at ff_wcs_cold, against 15 ns), so the caps do not set it. A trial run of the ladder bench at ff_wcs_hot, printing the taps every few ns, shows why. Each clock edge kicks every tap by 12 to 14 mV, which is gone within 4 ns, and leaves a common undershoot of about 1.6 mV that recovers with a time constant of about 11 ns, on all fifteen taps alike. That slow part is the string's common mode, held by the long channel wiring of the chains and hubs. It is 0.65 mV when the next edge comes, near the 0.68 mV (0.1 LSB) of the budget. Being common to all taps, it moves every threshold alike and cancels in SKEW. Shorter chain wiring or a string of lower resistance would shorten it.
