@@ -109,3 +109,7 @@ The hold levels of the gain bench move by up to 0.2 mV between step settings wit
 **Tap caps halved.** At the fast crossings with worst-case passives a window move settled in 21.2 ns (ff_wcs_cold) and 20.6 ns (ff_wcs_hot), against 20 ns. The tap caps (110 fF each) and the chains' channel wiring set that time. With 6 um caps (about 55 fF) the move settles in 19.2 and 18.4 ns there and 16.6 to 17.5 ns at the other crossings (`make crossings` at c2add1c). The tap kT/C rises from 0.22 to 0.32 mV at 125 C, and the noise estimate fell slightly, from 2.51 to 2.49 ps at ff_wcs_hot, because the flash samples less of the ladder's band. DRC and LVS stay clean.
 
 **Kickback tail.** Halving the tap caps left the settling after the flash's kickback where it was (23.6 ns at ff_wcs_hot, 21.7 ns at ff_wcs_cold, against 15 ns), so the caps do not set it. A trial run of the ladder bench at ff_wcs_hot, printing the taps every few ns, shows why. Each clock edge kicks every tap by 12 to 14 mV, which is gone within 4 ns, and leaves a common undershoot of about 1.6 mV that recovers with a time constant of about 11 ns, on all fifteen taps alike. That slow part is the string's common mode, held by the long channel wiring of the chains and hubs. It is 0.65 mV when the next edge comes, near the 0.68 mV (0.1 LSB) of the budget. Being common to all taps, it moves every threshold alike and cancels in SKEW. Shorter chain wiring or a string of lower resistance would shorten it.
+
+**Front-end memory.** At ff_cold the agreement sweep's hold levels sat 2.1 to 3.5 mV above the model's front end at the same widths, which put the model's transitions 0.45 LSB late. The front-end run had converted 0.4 to 1.6 ns in steps of 0.3 ns, each pulse after a shorter one, while in the sweep, as in a measurement, each pulse follows one of nearly its own width. A conversion keeps a little memory of the one before (about 9 mV per ns of the earlier width at ff_cold). The front-end run now converts 0.4, 0.8, 1.2 and 1.6 ns twice each and measures the second, and the sweep's levels then lie within 0.4 mV of it at ss_hot.
+
+**Thresholds on the ladder's own taps.** At ss_hot the transistors still read one code less than the model across the sweep (0.85 LSB, with the third transition outside the sweep), though levels and taps matched. At the CLK rise the latches kick every tap by 12 to 14 mV, and a slow latch still sees part of that while it decides. The threshold run had driven the taps from ideal sources through 3 kOhm and 200 fF, which take the kick away within a fraction of a ns, and so it missed this. It now takes each comparator's tap from the core's own ladder at window 4 through a series source, which keeps the ladder's impedance in the kick's path while the bisection still moves all fifteen comparators at once. The offsets it prints are the thresholds against the taps at rest, kick included.
