@@ -117,8 +117,9 @@ MODEL_CHECK_RUNS := $(MC_MONITOR_CORNERS:%=build/model_check/%)
 model-check: $(MODEL_CHECK_RUNS)
 	python3 benches/record_model_check.py --mismatch doc/mismatch.md --runs $(MODEL_CHECK_RUNS) --output doc/model_check.md
 
+# A missed row makes signoff exit 1, and the parameter files are still written; anything worse stops here.
 build/model_check/%: all FORCE
-	signoff sim $(CONFIG) model --corner $* --samples 5 --out $@
+	@signoff sim $(CONFIG) model --corner $* --samples 5 --out $@; status=$$?; [ $$status -le 1 ] || exit $$status
 
 # doc/datasheet.md and its plots from the runs that make test leaves in build/signoff
 datasheet:

@@ -51,6 +51,7 @@ def test_ideal_instance_reads_plus_and_minus_four_and_a_five_is_a_miss(tmp_path)
     assert "| tt | 1 | second | 36/38/34 | 36/38/34 | -4 | -4 |" in text
     assert "- tt seed 2, first: CODE_CLOCK, SKEW differ" in text
     assert "2 of 3 measurements" in text
+    assert "and 2 of 3 the same SKEW" in text
 
 
 def test_a_seed_without_a_model_run_fails(tmp_path):
