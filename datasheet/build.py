@@ -21,7 +21,8 @@ PENDING = "signoff/pending"
 TEMPLATE = Path(__file__).resolve().parent / "datasheet.md.in"
 LAYOUT_PICTURE = "doc/core_layout.png"
 OUTSIDE = [("doc/crossings.md", "Crossings", ["Figures at each crossing", "Against the rows"]),
-           ("doc/mismatch.md", "Mismatch runs", ["Comparator offset", "Ladder tap error", "Whole monitor"])]
+           ("doc/mismatch.md", "Mismatch runs", ["Comparator offset", "Ladder tap error", "Whole monitor"]),
+           ("doc/model_check.md", "Model against the monitor's mismatch draws", ["Misses"])]
 
 LABELS = {
     "gain": "Conversion gain, each segment of 0.4 to 1.6 ns",
@@ -135,11 +136,13 @@ def section_titles(root):
                 raise InputError(f"{relative}: no section '{heading}'")
         quoted = listing([f'"{section}"' for section in sections])
         sentences.append((relative, title, quoted))
-    crossings, mismatch = sentences
+    crossings, mismatch, check = sentences
     return (f'`make crossings` runs the block benches at five crossings of process, temperature, supply and '
             f'passives, recorded in "{crossings[1]}" ({crossings[0]}), sections {crossings[2]}. '
             f'`make mc` runs fixed-seed mismatch samples of the comparator, the ladder and the whole monitor, '
-            f'recorded in "{mismatch[1]}" ({mismatch[0]}), sections {mismatch[2]}.')
+            f'recorded in "{mismatch[1]}" ({mismatch[0]}), sections {mismatch[2]}. '
+            f'`make model-check` sets the model against those monitor draws, in "{check[1]}" ({check[0]}), '
+            f'with its misses listed in section {check[2]}.')
 
 
 # configuration runs
