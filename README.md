@@ -36,30 +36,31 @@ START and STOP always frame one pulse from one path. The IP never sees the data 
 
 ## Results
 
-Every figure below comes from one run of `make test` (which runs `signoff run` on signoff/akimbo.toml and signoff/core.toml) on a clean clone of commit a646020, at the corners of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). In every transistor bench the core (pvc, vbuf and the ladder) is simulated from its extracted layout (capacitance only), and the pulse converter, the comparators and the kit's logic cells from their schematics. signoff labels such mixed runs "schematic". The whole-circuit rows run every block on transistors with the controller in d_cosim.
+Every figure below comes from one run of `make test` (which runs `signoff run` on signoff/akimbo.toml and signoff/core.toml) on a clean clone of commit ec75da3, at the corners of the specification: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). In every transistor bench the core (pvc, vbuf and the ladder) is simulated from its extracted layout (capacitance only), and the pulse converter, the comparators and the kit's logic cells from their schematics. signoff labels such mixed runs "schematic". The whole-circuit rows run every block on transistors with the controller in d_cosim. The model rows come from the Python model, whose parameters the model bench measures in that run's own block decks at each corner and seed. doc/datasheet.md, generated from the same run by `make datasheet`, gives each figure with its run folder.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Conversion gain, each segment of 0.4 to 1.6 ns | 0.16 to 0.21 mV/ps | 0.1658 to 0.2030 mV/ps (0.1871 to 0.1891 at tt) | every corner, ends at ss_cold and ff_cold | extracted core |
-| Conversion gain, core alone (signoff/core.toml) | 0.16 to 0.21 mV/ps | met at every corner, with DRC clean and LVS matched | every corner | extracted core |
+| Conversion gain, each segment of 0.4 to 1.6 ns | 0.16 to 0.21 mV/ps | 0.1658 to 0.2030 mV/ps | every corner, ends at ss_cold and ff_cold | extracted core |
+| Conversion gain, core alone (signoff/core.toml) | 0.16 to 0.21 mV/ps | 0.1653 to 0.2031 mV/ps, with DRC clean and LVS matched | every corner | extracted core |
 | 150 ps skew error, typical | 45 ps or less | 0 ps (SKEW reads +4 and -4) | tt | extracted core, whole circuit |
 | 150 ps skew error, every corner | 65 ps or less | 37.5 ps (SKEW reads +3 and -3) | worst at ss_cold | extracted core, whole circuit |
 | Comparator offset sigma, 30 fixed-seed samples | 2 mV or less | 0.88 to 1.08 mV | every corner, worst at ff_cold | schematic |
 | Time noise, estimate from .noise | 5 ps rms or less | 2.04 ps | ss_hot | extracted core |
 | Time noise, stretch | 3 ps rms or less | 2.04 ps | ss_hot | extracted core |
-| Power of a whole measurement at 20 MHz | 1.2 mW or less | 0.957 mW | tt | extracted core, whole circuit |
-| vbuf phase margin with the flash as load | 60 deg or more | 63.4 to 71.9 deg | every corner, worst at ff_cold | extracted core |
+| Power of a whole measurement at 20 MHz | 1.2 mW or less | 0.957 mW on transistors, 1.083 mW with the controller | tt | extracted core, whole circuit, and the flow's power report |
+| vbuf phase margin with the flash as load | 60 deg or more | 63.6 to 72.0 deg | every corner, worst at ff_cold | extracted core |
+| Skew error at 3 sigma, 1000 mismatch draws | 2 LSB or less | 1 LSB at tt, ss_hot and ss_cold, 2 LSB at ff_cold | every corner, two seeds each | model |
+| Model against transistors, code transitions | 0.5 LSB or less | 0.15 (tt), 0.25 (ss_cold), 0.35 (ff_cold); missed at ss_hot (0.85 LSB, printed 1.7) | every corner | model and extracted core |
 | Controller bench mismatches | 0 | 0 | Verilator | RTL |
 | Outputs unknown after reset | 0 | 0 | Icarus | RTL |
-| Skew error at 3 sigma, 1000 mismatch draws | 2 LSB or less | not built yet | | model |
-| Model against transistors, code transitions | 0.5 LSB or less | not built yet | | model |
-| Controller in the stock flow: violations, slack | 0, 0 ns or more | not built yet | | layout |
+| Controller in the stock flow, routing violations | 0 | 0 | routed layout | stock OpenROAD flow |
+| Controller in the stock flow, setup and hold slack | 0 ns or more | 0.669 ns setup (slow), 0.132 ns hold (fast), with a 5% derate | slow and fast libraries | stock OpenROAD flow |
 
-The CAL_ERR flag stays low at every corner, including ss_hot, where the reference reads t = 3 in both measurements. The power figure covers the supply, VREF and the input drivers over both measurements. The controller runs in d_cosim there, so its own switching is not in the figure. Noise is an estimate from .noise at the hold point, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The power figure that signoff judges covers the supply, VREF and the input drivers over both measurements, with the controller in d_cosim. The flow's power report on the routed controller at the typical library and 20 MHz adds 0.127 mW for it, with each thermometer input toggling in a quarter of the cycles. Noise is an estimate from .noise at the hold point, because ngspice has no periodic noise analysis and its devices are silent in transient. All four planted faults are caught: a STOP detector wired to the START detector's labels (gain), a sub-ladder drawn at the chains' size (skew_mismatch), CAL_ERR with the ideal flash's bounds (controller bench), and a missing TAP8 riser in the layout (LVS of the core).
 
-The same run's gain bench prints, for each corner, the empty-cap level at the flash input (0.79q at ff_cold to 1.17q at ss_hot), the RSTCAP delay after the CLK rise (8.4 ns at ff_cold to 16.0 ns at ss_cold on the extracted core) and the error of the conversion after a lost STOP (within 1.02 mV). Outside CI, `make crossings` ran the block benches at five crossings (doc/crossings.md) and `make mc` the fixed-seed mismatch runs (doc/mismatch.md), both on the extracted core. The drawn core is shown in doc/core_layout.png, generated by layout/plot.py from the GDS that `make all` builds.
+At ss_hot the flash input and the preamps are still settling into the decision, so the transistors read one code less than the model there. The error is nearly common to the data and clock conversions, and the monitor's SKEW is right at ss_hot, but the model has no term for it yet and the row is open. Outside CI, `make crossings` ran the block benches at five crossings (doc/crossings.md), `make mc` the fixed-seed mismatch runs (doc/mismatch.md, recorded before the tap caps were halved) and `make model-check` the model against those monitor draws (doc/model_check.md). The drawn core is shown in doc/core_layout.png, generated by layout/plot.py from the GDS that `make all` builds.
 
-Rows still open are listed in `signoff/pending`, which CI prints. At the crossings the gain leaves its row at slow MOS with best-case passives, and the ladder misses its settling budgets at fast MOS with worst-case passives. Those are listed there with their figures.
+Rows still open are listed in `signoff/pending`, which CI prints, each with its reason and the attempts made so far. Besides the model's agreement at ss_hot, these are the gain at slow MOS with best-case passives and the ladder's settling after the flash's kickback at fast MOS with worst-case passives, both at the crossings.
 
 ## Getting started
 
@@ -89,7 +90,7 @@ Other targets:
 
 `signoff` is the project's sign-off tool and must be installed. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each row with its reason. The locked corners and limits are in `signoff/akimbo.limits.toml` (the whole monitor) and `signoff/core.limits.toml` (the drawn core), exact copies of the locked files, and `signoff run` compares them itself.
 
-CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone of commit a646020 with an empty HOME, on this 8-core machine with nothing else running, it took 18 min 31 s of wall time and 90 CPU-minutes (5,398 s user and 26 s system). signoff/akimbo.toml took about 15 minutes of that, its longest jobs being the noise bench at ss_hot and the whole monitor (about 4 minutes a corner), and signoff/core.toml about 4 minutes. `signoff run signoff/core.toml` ends in SIGNOFF PASS and `signoff run signoff/akimbo.toml` in SIGNOFF OPEN, with the model and flow rows open.
+CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone of commit ec75da3 with an empty HOME, on this 8-core machine with nothing else running, it took 50 min 22 s of wall time and 319 CPU-minutes (19,033 s user and 91 s system). signoff/akimbo.toml took about 46 minutes of that: 31 minutes for its rows and 15 minutes for its three planted faults. The longest single jobs are the agreement sweeps of the model bench, 14 to 17 minutes a corner. signoff/core.toml took about 4 minutes. `signoff run signoff/core.toml` ends in SIGNOFF PASS and `signoff run signoff/akimbo.toml` in SIGNOFF OPEN, with only the model's agreement at ss_hot open.
 
 ## Folders
 
