@@ -20,7 +20,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from figures import BenchError, one, read_values  # noqa: E402
 from model import flash, mismatch  # noqa: E402
+from model.__main__ import main as model_command  # noqa: E402
 from model.instance import Instance, search, transitions  # noqa: E402
 from model.parameters import load  # noqa: E402
 
@@ -39,11 +41,6 @@ OFFSET_RANGE_MV = 20.0
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|"
                    r"timestep too small|no such command|unable to open|undefined parameter|"
                    r"measure\s+\S+\s+failed|failed!", re.I | re.M)
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def stdcells():
@@ -76,11 +73,6 @@ def write_deck(folder, name, source, header, netlist, replace=None):
     return deck
 
 
-def values_of(text):
-    """name = value lines of an ngspice log, read as numbers where they are needed."""
-    return dict(VALUE.findall(text))
-
-
 def check_log(name, text):
     match = ERROR.search(text)
     if match:
@@ -97,19 +89,18 @@ def run_deck(deck):
     if status != 0:
         raise BenchError(f"{deck.name}: ngspice exited with {status}")
     check_log(deck.name, text)
-    return values_of(text)
+    try:
+        return read_values(log)
+    except BenchError as error:
+        raise BenchError(f"{deck.name}: {error}") from None
 
 
 def need(values, name, deck):
-    if name not in values:
-        raise BenchError(f"{deck}: no value for {name}")
+    """The one value of a deck's log under name."""
     try:
-        value = float(values[name])
-    except ValueError:
-        raise BenchError(f"{deck}: unreadable value {name} = {values[name]}") from None
-    if not np.isfinite(value):
-        raise BenchError(f"{deck}: {name} = {values[name]}")
-    return value
+        return one(values, name)
+    except BenchError as error:
+        raise BenchError(f"{deck}: {error}") from None
 
 
 # block runs of this corner and sample
@@ -157,11 +148,10 @@ def block_runs(folder, header, netlist):
 
 # agreement sweep on the transistors
 
-def sweep_widths(instance, window, reference_ns):
+def sweep_widths(instance, window, t_ref, reference_ns):
     """Widths of the sweep, in 0.1 LSB steps of this corner, centred on the middle one of the
-    three transitions next to the reference's count, and the LSB in ps."""
+    three transitions next to the reference's count t_ref, and the LSB in ps."""
     widths, _ = transitions(instance, window)
-    _, t_ref = search(instance, reference_ns)
     # one tap step of this window at the local gain
     lsb_ps = float(np.mean(np.diff(instance.taps_mv[window])) / instance.front_end.gain(reference_ns)) * 1e3
     # the reference count's two edges, and the nearer of the next ones out
@@ -228,9 +218,8 @@ def transition_errors(measured, model_widths, chosen, lsb_ps):
     return errors
 
 
-def agreement(folder, instance, header, netlist):
-    window, t_ref = search(instance, mismatch.REFERENCE_NS)
-    widths, chosen, model_widths, lsb_ps = sweep_widths(instance, window, mismatch.REFERENCE_NS)
+def agreement(folder, instance, window, t_ref, header, netlist):
+    widths, chosen, model_widths, lsb_ps = sweep_widths(instance, window, t_ref, mismatch.REFERENCE_NS)
     parts = np.array_split(widths, SWEEP_DECKS)
     decks = [sweep_deck(folder, part, list(chunk), window, header, netlist)
              for part, chunk in enumerate(parts)]
@@ -240,7 +229,7 @@ def agreement(folder, instance, header, netlist):
     levels = np.concatenate([[need(values, f"level_mv_{i}", f"sweep{part}") for i in range(len(chunk))]
                              for part, (values, chunk) in enumerate(zip(results, parts))])
 
-    lines = [f"sweep_window = {window}", f"sweep_t_ref = {t_ref}", f"sweep_lsb_ps = {lsb_ps:.4f}"]
+    lines = [f"sweep_window = {window}", f"sweep_lsb_ps = {lsb_ps:.4f}"]
     for width, code, level in zip(widths, codes, levels):
         lines.append(f"note: sweep {width:.5f} ns reads t = {code} at {level:.3f} mV")
     measured = transistor_transitions(widths, codes, chosen)
@@ -311,19 +300,12 @@ def main():
     print(f"reference_t = {t_ref}")
 
     if loaded.seed is not None:
-        result = mismatch.draw(loaded)
-        bounds = mismatch.bound(result.errors_lsb)
-        mismatch.write_errors(folder / "errors.csv", result)
-        print(f"offset_sigma_mv = {result.offset_sigma_mv:.4f}")
-        print(f"sub_sigma_rel = {result.sub_sigma:.5f}")
-        print(f"coarse_sigma_rel = {result.coarse_sigma:.5f}")
-        print(f"range_err_draws = {int(np.sum(result.measurement.range_err))}")
-        print(f"cal_err_draws = {int(np.sum(result.measurement.cal_err))}")
-        for position, value in enumerate(bounds):
-            print(f"note: position {position}, data {result.data_ns[position]:.5f} ns, bound {value:g} LSB")
-        print(f"skew_error_3sigma_lsb = {mismatch.worst(bounds):g}")
+        # the model's own figures command: the draws, the bound at each position and the worst
+        sys.stdout.flush()
+        if model_command(["figures", str(path), "--errors", str(folder / "errors.csv")]) != 0:
+            raise BenchError("the model's figures command failed")
     else:
-        for line in agreement(folder, instance, header, netlist):
+        for line in agreement(folder, instance, window, t_ref, header, netlist):
             print(line)
 
 

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import model_bench as bench  # noqa: E402
-from model.instance import Instance  # noqa: E402
+from model.instance import Instance, search  # noqa: E402
 from model.parameters import load  # noqa: E402
 
 IDEAL = ROOT / "tests" / "cases" / "model" / "ideal_tt.json"
@@ -20,16 +20,24 @@ IDEAL = ROOT / "tests" / "cases" / "model" / "ideal_tt.json"
 
 # log reading
 
-def test_values_are_read_as_numbers_where_needed():
-    values = bench.values_of("Circuit: * deck\nlevel_mv_0p4 = 128.17\n  empty_mv = 51.8\nnote = text\n")
+def test_a_deck_log_gives_each_value_once(tmp_path):
+    log = tmp_path / "deck.log"
+    log.write_text("Circuit: * deck\nlevel_mv_0p4 = 128.17\n  empty_mv = 51.8\nhold = 1\nhold = 2\n")
+    values = bench.read_values(log)
     assert bench.need(values, "level_mv_0p4", "deck") == pytest.approx(128.17)
     assert bench.need(values, "empty_mv", "deck") == pytest.approx(51.8)
-    with pytest.raises(bench.BenchError):
-        bench.need(values, "note", "deck")
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(bench.BenchError, match="deck"):
         bench.need(values, "tap_mv_0_1", "deck")
+    with pytest.raises(bench.BenchError, match="deck"):
+        bench.need(values, "hold", "deck")
+
+
+@pytest.mark.parametrize("line", ["offset_mv_3 = nan", "note = text"])
+def test_a_garbled_value_fails_the_deck(tmp_path, line):
+    deck = tmp_path / "deck.sp"
+    (tmp_path / "deck.log").write_text(f"Circuit: * deck\n{line}\n")
     with pytest.raises(bench.BenchError):
-        bench.need(bench.values_of("offset_mv_3 = nan\n"), "offset_mv_3", "deck")
+        bench.read_values(deck.with_suffix(".log"))
 
 
 @pytest.mark.parametrize("line", ["Error: unknown subckt: xcore", "doAnalyses: TRAN:  Timestep too small",
@@ -44,19 +52,19 @@ def test_a_clean_log_passes():
 
 
 def test_front_end_needs_every_width():
-    values = {f"level_mv_{name}": "100" for name in ("0p4", "0p8", "1p2")}
-    values.update({f"tap_shift_mv_{name}": "1" for name in ("0p4", "0p8", "1p2", "1p6")})
-    values.update(empty_mv="50", empty_tap_shift_mv="0")
+    values = {f"level_mv_{name}": [100.0] for name in ("0p4", "0p8", "1p2")}
+    values.update({f"tap_shift_mv_{name}": [1.0] for name in ("0p4", "0p8", "1p2", "1p6")})
+    values.update(empty_mv=[50.0], empty_tap_shift_mv=[0.0])
     with pytest.raises(bench.BenchError):
         bench.front_end(values)
-    values["level_mv_1p6"] = "353.8"
+    values["level_mv_1p6"] = [353.8]
     assert bench.front_end(values)["level_mv"][-1] == pytest.approx(353.8)
 
 
 def test_offsets_at_the_edge_of_the_bisection_fail():
-    values = {f"offset_mv_{j}": "0.5" for j in range(1, 16)}
+    values = {f"offset_mv_{j}": [0.5] for j in range(1, 16)}
     assert bench.comparators(values)["offsets_mv"] == pytest.approx([0.5] * 15)
-    values["offset_mv_9"] = "-19.995"
+    values["offset_mv_9"] = [-19.995]
     with pytest.raises(bench.BenchError, match=r"\[9\]"):
         bench.comparators(values)
 
@@ -105,7 +113,7 @@ def test_transition_error_is_the_distance_in_lsb_and_the_worst_is_taken_in_eithe
 
 def test_sweep_is_centred_on_the_reference_transitions():
     instance = Instance.from_parameters(load(IDEAL))
-    widths, chosen, model_widths, lsb_ps = bench.sweep_widths(instance, 4, 1.075)
+    widths, chosen, model_widths, lsb_ps = bench.sweep_widths(instance, 4, search(instance, 1.075)[1], 1.075)
     assert len(widths) == 33
     assert np.diff(widths) == pytest.approx(np.full(32, lsb_ps * 0.1e-3))
     assert len(chosen) == 3 and np.all(np.diff(chosen) == 1)
