@@ -107,9 +107,12 @@ flow:
 
 # model bench at one corner: the agreement sweep, then two seeded samples of 1000 draws each
 MODEL_RUN = build/model
+# A missed row makes signoff exit 1 after it has printed; the figures are shown either way.
 model: all
-	signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_RUN)
-	@grep -h -E '^(transition_error_lsb|skew_error_3sigma_lsb) =' $(MODEL_RUN)/spec/model/$(CORNER)*/command.log
+	@signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_RUN); status=$$?; \
+	  [ $$status -le 1 ] || exit $$status; \
+	  grep -h -E '^(transition_error_lsb|skew_error_3sigma_lsb) =' $(MODEL_RUN)/spec/model/$(CORNER)*/command.log; \
+	  exit $$status
 
 # model against the monitor's mismatch draws of make mc, outside CI: the model bench at the
 # same seeds, then a table of predicted and recorded codes
