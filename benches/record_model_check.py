@@ -11,10 +11,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.instance import Instance, predict  # noqa: E402
+from model.mismatch import DATA_NS, REFERENCE_NS, SKEW_PS  # noqa: E402
 from model.parameters import ParameterError, load  # noqa: E402
 
-REFERENCE_NS = 1.075
-WIDTHS_NS = {"first": (1.00, 1.15), "second": (1.15, 1.00)}
+# the monitor bench's two measurements, data then clock width
+CLOCK_NS = DATA_NS + SKEW_PS / 1000.0
+WIDTHS_NS = {"first": (DATA_NS, CLOCK_NS), "second": (CLOCK_NS, DATA_NS)}
 NOISE_DRAWS = 1000
 COLUMNS = ["Corner", "Seed", "Measurement", "CODE_REF", "CODE_DATA", "CODE_CLOCK", "SKEW"]
 
