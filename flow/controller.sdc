@@ -41,9 +41,9 @@ set_output_delay -clock CLK -max 23.0 [get_ports {SEL[*]}]
 set_output_delay -clock CLK -min 0.0 [get_ports {SEL[*]}]
 
 # pulse selector
-# The test wrapper's selector follows PHASE, and START comes 2 ns after the fall at the
-# earliest. PHASE must leave within 1.5 ns of the fall, so the selector has 0.5 ns.
-set_output_delay -clock CLK -max 23.5 [get_ports {PHASE[*]}]
+# PHASE is set at the rise before the pulse's low phase, and START comes 2 ns after the fall
+# at the earliest. PHASE must leave within 2 ns of the rise, so the selector has 25 ns.
+set_output_delay -clock CLK -max 48.0 [get_ports {PHASE[*]}]
 set_output_delay -clock CLK -min 0.0 [get_ports {PHASE[*]}]
 
 # results and flags

@@ -11,6 +11,7 @@ SEARCH_STEPS = 3
 SKEW_BITS = 6
 CAL_T_MIN = 3
 CAL_T_MAX = 12
+RANGE_CODE_MIN = 12
 
 # flash input of each conversion of one measurement, in order
 SEARCH1, SEARCH2, SEARCH3, REF, DATA, CLOCK = range(6)
@@ -75,8 +76,12 @@ def signed(register):
     return np.where(register >= 1 << (SKEW_BITS - 1), register - (1 << SKEW_BITS), register)
 
 
-def range_error(t_data, t_clock):
-    out_of_range = [(np.asarray(t) == 0) | (np.asarray(t) == 15) for t in (t_data, t_clock)]
+def range_error(t_data, t_clock, window):
+    # An empty cap reads t = 1 in window 1, so a code below 1.5q is flagged as well.
+    window = np.asarray(window)
+    out_of_range = []
+    for t in (np.asarray(t_data), np.asarray(t_clock)):
+        out_of_range.append((t == 0) | (t == 15) | (8 * window + t < RANGE_CODE_MIN))
     return out_of_range[0] | out_of_range[1]
 
 
@@ -107,5 +112,5 @@ def measure(levels_mv, thresholds_mv):
     return Measurement(window=window, t_ref=t_ref, t_data=t_data, t_clock=t_clock,
                        code_ref=code_ref, code_data=code_data, code_clock=code_clock,
                        skew=signed(skew_register(code_clock, code_data)),
-                       range_err=range_error(t_data, t_clock),
+                       range_err=range_error(t_data, t_clock, window),
                        cal_err=cal_error(t_ref, window))

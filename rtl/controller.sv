@@ -4,9 +4,10 @@
 // successive approximation (comparator 4 in windows 4, 4*b2+2 and 4*b2+2*b1+1), then
 // converts the reference, the data pulse and the clock pulse in the final window k and
 // reports each as 8k + t. With CAL low the search is skipped and the last window is reused.
-// Every state lasts one clock period: on a falling edge the controller samples T, which the
-// comparators decided at the rising edge before, and sets SEL and PHASE for the next low phase.
-// A measurement starts on a rising edge of GO, and the results and DONE hold until the next one.
+// Every conversion lasts one clock period: on a falling edge the controller samples T and sets
+// SEL for the next low phase, and PHASE announces that low phase's pulse at the rising edge
+// before it, just after the comparators decide. A measurement starts on a rising edge of GO,
+// and the results and DONE hold until the next one.
 
 module controller (
     input  logic        CLK,
@@ -76,6 +77,26 @@ module controller (
                 count = 4'(j);
     end
 
+    // state that the next falling edge enters, given the start request of the rising edge before
+    function automatic state_t following(input state_t current, input logic starting,
+                                         input logic calibrate);
+        case (current)
+            IDLE:
+                if (!starting)
+                    following = IDLE;
+                else if (calibrate)
+                    following = SEARCH1;
+                else
+                    following = REF;
+            SEARCH1: following = SEARCH2;
+            SEARCH2: following = SEARCH3;
+            SEARCH3: following = REF;
+            REF:     following = DATA;
+            DATA:    following = CLOCK;
+            default: following = IDLE;
+        endcase
+    endfunction
+
     // sequencer
     state_t     state, state_next;
     logic [2:0] window, window_next;
@@ -90,36 +111,21 @@ module controller (
     assign window_middle = window[1];
 
     assign code = {window, 3'b000} + {3'b000, count};
-    assign out_of_range = (count == 4'd0) || (count == 4'd15);
+
+    // An empty cap reads about 1.17q, which is t = 1 in window 1, so a code below 1.5q is
+    // flagged as well. No legal pulse reads below 2q.
+    assign out_of_range = (count == 4'd0) || (count == 4'd15) || (code < 7'd12);
+
+    assign state_next = following(state, start, cal_seen);
 
     always_comb begin
-        state_next  = state;
         window_next = window;
         case (state)
-            IDLE: begin
-                if (start && cal_seen) begin
-                    state_next  = SEARCH1;
-                    window_next = 3'd4;
-                end else if (start) begin
-                    state_next  = REF;
-                end
-            end
-            SEARCH1: begin
-                state_next  = SEARCH2;
-                window_next = {above, 2'b10};
-            end
-            SEARCH2: begin
-                state_next  = SEARCH3;
-                window_next = {window_top, above, 1'b1};
-            end
-            SEARCH3: begin
-                state_next  = REF;
-                window_next = {window_top, window_middle, above};
-            end
-            REF:     state_next = DATA;
-            DATA:    state_next = CLOCK;
-            CLOCK:   state_next = IDLE;
-            default: state_next = IDLE;
+            IDLE:    if (start && cal_seen) window_next = 3'd4;
+            SEARCH1: window_next = {above, 2'b10};
+            SEARCH2: window_next = {window_top, above, 1'b1};
+            SEARCH3: window_next = {window_top, window_middle, above};
+            default: ;
         endcase
     end
 
@@ -128,12 +134,26 @@ module controller (
             state  <= IDLE;
             window <= 3'd0;
             SEL    <= 8'b0000_0001;
-            PHASE  <= PHASE_NONE;
         end else begin
             state  <= state_next;
             window <= window_next;
             SEL    <= 8'b0000_0001 << window_next;
-            case (state_next)
+        end
+    end
+
+    // pulse announcement
+    // PHASE is set at the rising edge, half a period ahead of the state, so the SoC's selector
+    // has the high phase to route the path. start and cal_seen take GO and CAL only at this
+    // edge, so the announcement takes them from the pins.
+    state_t announced;
+
+    assign announced = following(state, GO && !go_seen, CAL);
+
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            PHASE <= PHASE_NONE;
+        end else begin
+            case (announced)
                 SEARCH1, SEARCH2, SEARCH3, REF: PHASE <= PHASE_REF;
                 DATA:                           PHASE <= PHASE_DATA;
                 CLOCK:                          PHASE <= PHASE_CLOCK;

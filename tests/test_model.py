@@ -335,12 +335,12 @@ def test_cal_error_from_offsets_without_noise():
 def test_dead_path_flags_window_zero():
     instance = bent_instance()
     measurement = predict(instance, None, None, None)
-    # the empty level reads t = 7 in window 0, where only CAL_ERR catches it
+    # the empty level reads t = 7 in window 0, which CAL_ERR and the 1.5q floor catch
     assert int(measurement.window) == 0
     assert int(measurement.t_ref) == 7
     assert int(measurement.skew) == 0
     assert bool(measurement.cal_err)
-    assert not bool(measurement.range_err)
+    assert bool(measurement.range_err)
 
     # a dead data path in a good window reads t = 0
     measurement = predict(instance, 1.075, None, 1.15)
@@ -357,6 +357,46 @@ def test_range_error_at_both_ends():
     assert int(low.t_data) == 0 and bool(low.range_err)
     high = measure_ideal(4 * Q_MV, 4 * Q_MV, 4 * Q_MV, 3 * Q_MV + 15.5 * LSB_MV)
     assert int(high.t_clock) == 15 and bool(high.range_err)
+
+
+@pytest.mark.parametrize("window, t_data, t_clock, flagged", [
+    (1, 3, 6, True),     # data code 11
+    (1, 4, 6, False),    # data code 12
+    (1, 6, 3, True),     # clock code 11
+    (1, 6, 4, False),    # clock code 12
+    (1, 1, 1, True),     # empty cap in window 1
+    (0, 11, 13, True),
+    (0, 12, 12, False),
+    (2, 1, 1, False),    # code 17, above the floor
+])
+def test_range_error_floor_at_code_12(window, t_data, t_clock, flagged):
+    assert bool(controller.range_error(t_data, t_clock, window)) == flagged
+
+
+def test_dead_data_and_clock_in_window_1():
+    # A 19.5 LSB reference ends the search in window 1 with t_ref = 11, and an empty cap at
+    # 1.17q reads t = 1 there.
+    reference = 19.5 * LSB_MV
+    empty = 1.17 * Q_MV
+    measurement = measure_ideal(reference, reference, empty, empty)
+    assert (int(measurement.window), int(measurement.t_ref)) == (1, 11)
+    assert (int(measurement.code_data), int(measurement.code_clock), int(measurement.skew)) == (9, 9, 0)
+    assert not bool(measurement.cal_err)
+    assert bool(measurement.range_err)
+
+
+@pytest.mark.parametrize("data_lsb, clock_lsb, codes, flagged", [
+    (11.5, 14.5, (11, 14), True),
+    (12.5, 14.5, (12, 14), False),
+    (14.5, 11.5, (14, 11), True),
+    (14.5, 12.5, (14, 12), False),
+])
+def test_range_error_floor_in_a_measurement(data_lsb, clock_lsb, codes, flagged):
+    reference = 19.5 * LSB_MV
+    measurement = measure_ideal(reference, reference, data_lsb * LSB_MV, clock_lsb * LSB_MV)
+    assert int(measurement.window) == 1
+    assert (int(measurement.code_data), int(measurement.code_clock)) == codes
+    assert bool(measurement.range_err) == flagged
 
 
 def test_skew_sign():

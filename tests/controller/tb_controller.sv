@@ -23,8 +23,9 @@ module tb_controller;
     end
 
     // Flash model. Pulse heights are in LSB (q = 8 LSB), so tap j of window k sits at
-    // 8k + j plus that comparator's offset. The comparators decide on the rising edge and
-    // hold until the next one.
+    // 8k + j plus that comparator's offset. The selector routes the path that PHASE names at
+    // the earliest START, 2 ns after the fall, and the comparators decide on that pulse at the
+    // rising edge and hold until the next one.
     localparam real LSB_MV = 6.85;
     real height_ref = 0.0, height_data = 0.0, height_clock = 0.0;
     real offset [1:15];
@@ -52,16 +53,20 @@ module tb_controller;
     endfunction
 
     int sel_errors = 0;
+    real height = 0.0;
 
-    always @(posedge CLK) begin
-        real height;
-        int k;
+    always @(negedge CLK) begin
+        #2;
         case (PHASE)
             2'd1:    height = height_ref;
             2'd2:    height = height_data;
             2'd3:    height = height_clock;
             default: height = 0.0;
         endcase
+    end
+
+    always @(posedge CLK) begin
+        int k;
         k = window_of(SEL);
         if (RST_N && k < 0)
             sel_errors++;
@@ -150,7 +155,8 @@ module tb_controller;
         check({name, " SKEW"}, $signed(SKEW), skew);
         check({name, " CAL_ERR"}, CAL_ERR, (t_ref < 3 || t_ref > 12 || k == 0) ? 1 : 0);
         check({name, " RANGE_ERR"}, RANGE_ERR,
-              (t_data == 0 || t_data == 15 || t_clock == 0 || t_clock == 15) ? 1 : 0);
+              (t_data == 0 || t_data == 15 || t_clock == 0 || t_clock == 15
+               || code_data < 12 || code_clock < 12) ? 1 : 0);
         check({name, " window"}, window_of(SEL), k);
         verdict(name, previous);
     endtask
@@ -164,8 +170,49 @@ module tb_controller;
         wait_done();
     endtask
 
+    // PHASE over one measurement, sampled from the rising edge that sees GO. Each value must
+    // be there 1 ns after a rise and held through the low phase that follows, where START
+    // and STOP come 2 to 5.6 ns after the fall, until just before the next rise. The values
+    // are SEARCH1 to SEARCH3, REF, DATA, CLOCK and then none, and CAL low starts at REF.
+    task automatic phase_steps(input string name, input logic cal);
+        int previous, first;
+        int announced [0:7] = '{1, 1, 1, 1, 2, 3, 0, 0};
+        previous = failures;
+        first = cal ? 0 : 3;
+        @(negedge CLK);
+        #5 GO = 1'b1;
+        CAL = cal;
+        #19.5 check({name, " before the rise that sees GO"}, PHASE, 0);
+        @(posedge CLK);
+        for (int step = first; step < 8; step++) begin
+            string what;
+            int expected;
+            what = $sformatf("%s step %0d PHASE", name, step);
+            expected = announced[step];
+            #1 check({what, " after the rise"}, PHASE, expected);
+            if (step == first)
+                #9 GO = 1'b0;
+            else
+                #9;
+            #14 check({what, " before the fall"}, PHASE, expected);
+            #3 check({what, " at the earliest START"}, PHASE, expected);
+            #2 check({what, " at the latest START"}, PHASE, expected);
+            #2 check({what, " after the latest STOP"}, PHASE, expected);
+            #18.5 check({what, " before the next rise"}, PHASE, expected);
+            @(posedge CLK);
+        end
+        wait_done();
+        verdict(name, previous);
+    endtask
+
     // probe: PHASE, SEL window and DONE at a given time
     task automatic expect_at(input real at, input int phase, input int k, input int done);
+        // A probe placed in the past would wait for ever on a negative delay.
+        if (at < $realtime) begin
+            failures++;
+            $display("FAIL timeline probe at %0.0f ns comes after %0.0f ns", at, $realtime);
+            return;
+        end
         #(at - $realtime);
         check($sformatf("timeline %0.0f ns PHASE", at), PHASE, phase);
         if (k >= 0)
@@ -183,16 +230,18 @@ module tb_controller;
         #30 RST_N = 1'b1;
         #10 GO = 1'b1;
         CAL = 1'b1;
-        #20 GO = 1'b0;
         previous = failures;
-        expect_at(70, 0, 0, 0);
+        expect_at(45, 0, 0, 0);
+        #15 GO = 1'b0;
+        expect_at(70, 1, 0, 0);    // SEARCH1 announced at the 50 ns rise
         expect_at(80, 1, 4, 0);    // SEARCH1, reference 3.7 q is below 4.5 q
         expect_at(130, 1, 2, 0);   // SEARCH2
         expect_at(180, 1, 3, 0);   // SEARCH3
         expect_at(230, 1, 3, 0);   // REF
         expect_at(280, 2, 3, 0);   // DATA
         expect_at(330, 3, 3, 0);   // CLOCK
-        expect_at(370, 3, 3, 0);
+        expect_at(345, 3, 3, 0);
+        expect_at(370, 0, 3, 0);   // nothing announced from the 350 ns rise
         expect_at(380, 0, 3, 1);   // DONE from 375 ns
         check("timeline CODE_REF", CODE_REF, 29);
         check("timeline CODE_DATA", CODE_DATA, 27);
@@ -200,14 +249,16 @@ module tb_controller;
         check("timeline SKEW", $signed(SKEW), 4);
         #10 GO = 1'b1;             // 390 ns
         CAL = 1'b0;
-        #20 GO = 1'b0;
+        expect_at(395, 0, 3, 1);
+        #15 GO = 1'b0;
         height_data = 31.5;
         height_clock = 27.5;
-        expect_at(420, 0, 3, 1);   // results held until the measurement starts
+        expect_at(420, 1, 3, 1);   // REF announced at the 400 ns rise, results still held
         expect_at(430, 1, 3, 0);   // REF
         expect_at(480, 2, 3, 0);   // DATA
         expect_at(530, 3, 3, 0);   // CLOCK
-        expect_at(570, 3, 3, 0);
+        expect_at(545, 3, 3, 0);
+        expect_at(570, 0, 3, 0);
         expect_at(580, 0, 3, 1);   // DONE from 575 ns
         check("timeline second SKEW", $signed(SKEW), -4);
         verdict("timeline of a calibrated and a reused-window measurement", previous);
@@ -274,6 +325,7 @@ module tb_controller;
         check("no pulses CODE_DATA", CODE_DATA, 7);
         check("no pulses SKEW", SKEW, 0);
         check("no pulses CAL_ERR", CAL_ERR, 1);
+        check("no pulses RANGE_ERR", RANGE_ERR, 1);
         verdict("no pulses at all gives CAL_ERR", previous);
 
         // the same dead path with a good window reused reads t = 0
@@ -284,6 +336,45 @@ module tb_controller;
         check("no pulses in window 3 RANGE_ERR", RANGE_ERR, 1);
         check("no pulses in window 3 CAL_ERR", CAL_ERR, 1);
         verdict("no pulses with the window reused gives both flags", previous);
+
+        // A 0.4 ns reference at ss_hot (19.5 LSB) ends the search in window 1 with t_ref = 11.
+        // With the data and clock paths dead the cap stays at about 1.17q, which reads t = 1
+        // there, so only the 1.5q floor flags it.
+        previous = failures;
+        height_ref = 19.5;
+        height_data = 1.17 * 8.0;
+        height_clock = 1.17 * 8.0;
+        start(1'b1);
+        wait_done();
+        check("dead data and clock in window 1 window", window_of(SEL), 1);
+        check("dead data and clock in window 1 CODE_REF", CODE_REF, 19);
+        check("dead data and clock in window 1 CODE_DATA", CODE_DATA, 9);
+        check("dead data and clock in window 1 CODE_CLOCK", CODE_CLOCK, 9);
+        check("dead data and clock in window 1 SKEW", SKEW, 0);
+        check("dead data and clock in window 1 CAL_ERR", CAL_ERR, 0);
+        check("dead data and clock in window 1 RANGE_ERR", RANGE_ERR, 1);
+        verdict("dead data and clock in window 1 gives RANGE_ERR", previous);
+
+        // codes 11 and 12 on either side of the floor, each for data and for clock
+        previous = failures;
+        measure("code 12 data", 1'b1, 19.5, 12.5, 14.5, 1);
+        check("code 12 data RANGE_ERR", RANGE_ERR, 0);
+        measure("code 12 clock", 1'b1, 19.5, 14.5, 12.5, 1);
+        check("code 12 clock RANGE_ERR", RANGE_ERR, 0);
+        measure("code 11 data", 1'b1, 19.5, 11.5, 14.5, 1);
+        check("code 11 data RANGE_ERR", RANGE_ERR, 1);
+        measure("code 11 clock", 1'b1, 19.5, 14.5, 11.5, 1);
+        check("code 11 clock RANGE_ERR", RANGE_ERR, 1);
+        verdict("RANGE_ERR below code 12 and not at it", previous);
+
+        // PHASE for each conversion, with and without the search
+        height_ref = 29.5;
+        height_data = 27.5;
+        height_clock = 31.5;
+        phase_steps("PHASE announces each pulse at the rise before it, CAL high", 1'b1);
+        phase_steps("PHASE announces each pulse at the rise before it, CAL low", 1'b0);
+        check("PHASE steps CODE_DATA", CODE_DATA, 27);
+        check("PHASE steps SKEW", $signed(SKEW), 4);
 
         // GO held high for 20 periods starts one measurement, whose results stay
         previous = failures;
