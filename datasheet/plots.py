@@ -66,7 +66,8 @@ def timing(path):
     wave("START", start_times + [cycles], start_values + [0])
     wave("STOP", stop_times + [cycles], stop_values + [0])
 
-    bus("PHASE", ["0", "1", "1", "1", "1", "2", "3", "0"], first=-0.5)
+    # PHASE moves at the rise, half a period ahead of SEL and the state
+    bus("PHASE", ["0", "1", "1", "1", "1", "2", "3", "0"], first=-1.0)
     bus("SEL", ["last k", "4", "4b2+2", "4b2+2b1+1", "k", "k", "k", "k"], first=-0.5)
     bus("state", ["IDLE", "SEARCH1", "SEARCH2", "SEARCH3", "REF", "DATA", "CLOCK", "IDLE"], first=-0.5)
     wave("DONE", [-1.0, 0.5, 6.5, cycles], [1, 0, 1, 1])
@@ -80,6 +81,8 @@ def timing(path):
     axis.set_xticks(np.arange(-1, cycles + 1) * period,
                     [f"{int(value * 50)}" for value in np.arange(-1, cycles + 1)])
     axis.set_xlabel("time from the rising CLK edge that sees GO high (ns); pulses not to scale")
+    axis.text(-1.0, len(rows) - 0.15, "after power-up: RST_N low for 130 ns, first GO seen 150 ns or more "
+              "after the supply starts to rise", fontsize=7, va="bottom")
     axis.set_xlim(-1.0, 7.2)
     axis.set_ylim(-0.3, len(rows))
     for side in ("top", "right", "left"):

@@ -24,10 +24,10 @@ A pulse converter turns each START/STOP edge pair into one pulse, a pulse-to-vol
 | CAL | in | high with GO: search for the window first; low: reuse the last window |
 | IBIAS | in | 20 uA drawn out of the pin |
 | VREF | in | ladder reference, about 0.5 V |
-| PHASE[1:0] | out | pulse expected in the coming low phase of CLK: 0 none, 1 reference, 2 data, 3 clock |
+| PHASE[1:0] | out | pulse expected in the next low phase of CLK, set at the CLK rise before it: 0 none, 1 reference, 2 data, 3 clock |
 | CODE_REF, CODE_DATA, CODE_CLOCK [6:0] | out | 8k + t, with k the window and t the thermometer count |
 | SKEW[5:0] | out | CODE_CLOCK minus CODE_DATA, two's complement, LSB 37.5 ps |
-| RANGE_ERR | out | a data or clock conversion read t = 0 or 15 |
+| RANGE_ERR | out | a data or clock conversion read t = 0 or 15, or a code below 12 (1.5q) |
 | CAL_ERR | out | the reference's final t lies outside 3 to 12, or the search ended in window 0 |
 | DONE | out | codes and flags valid, held until the next rising edge of GO |
 | VDD, VSS | | 1.08 to 1.32 V |
