@@ -3,6 +3,9 @@
 # hold cap side, re-centred on the extracted gain
 set chold_size 25.05
 
+# vbuf's nulling resistor, the tallest device of the hold-cap row
+set rz_length 17
+
 set project [file dirname [file dirname [file normalize [info script]]]]
 file mkdir $project/build/layout
 cd $project/build/layout
@@ -357,12 +360,12 @@ for {set i 0} {$i < 45} {incr i} {
 set x [expr {[mos xmcas pmos 8 0.4 8 $x $base] + 0.6}]
 sd xmcas PC1s NX CS
 set gate_of(xmcas) VBPC
-foreach name {xmt1 xmt2} {
+foreach name {xmt1 xmt2 xmt3 xmt4 xmt5 xmt6} {
     set x [expr {[mos $name pmos 4 1 1 $x $base] + 0.6}]
     sd $name PC1s NT VDD
     set gate_of($name) VBP
 }
-for {set i 1} {$i <= 10} {incr i} {
+for {set i 1} {$i <= 24} {incr i} {
     set x [expr {[mos xmo$i pmos 4 1 1 $x $base] + 0.6}]
     sd xmo$i PC1s VIN VDD
     set gate_of(xmo$i) VBP
@@ -403,7 +406,7 @@ set well_left $x
 set index 0
 foreach unit {dummy a b a a b a dummy} {
     set name xmin_$unit$index
-    set x [expr {[mos $name pmos 2 1 1 $x $base] + 0.6}]
+    set x [expr {[mos $name pmos 2 0.5 1 $x $base] + 0.6}]
     switch -- $unit {
         a {sd $name PC2s N1 NT; set gate_of($name) VIN}
         b {sd $name PC2s N2 NT; set gate_of($name) VCAP}
@@ -416,7 +419,7 @@ well [expr {$well_left - 0.3}] [expr {$x - 0.3}] $base [expr {2 + 1.9}]
 set x [expr {$x + 2.5}]
 
 # zero resistor and the delay resistor in eight series pieces
-set x [expr {[rppd xrz 0.5 15 $x $base] + 0.8}]
+set x [expr {[rppd xrz 0.5 $rz_length $x $base] + 0.8}]
 head xrz bottom PC2s N2
 set pieces 8
 set piece_length 12.5
@@ -428,7 +431,7 @@ head xrdly$pieces bottom PC2s DN
 for {set i 1} {$i < $pieces} {incr i} {
     bridge xrdly$i xrdly[expr {$i + 1}] [expr {$i % 2 ? "top" : "bottom"}]
 }
-set y [expr {$base + 15 + 1.22 + 0.8}]
+set y [expr {$base + $rz_length + 1.22 + 0.8}]
 set y [channel PC3 $y {VSS VDD VBP VBPC VCAP UPB UP RSTCAP VIN NT NZ DN}]
 gate xmswc PC3 UPB
 gate xmswd PC3 UP
@@ -449,7 +452,7 @@ foreach {name side top bottom_net offset} [list \
         xcbp 20 VDD VBP 5 \
         xcbpc 20 VDD VBPC 5 \
         xcdly 10 DN VSS 2.5 \
-        xcc 10 NZ VIN 2.5] {
+        xcc 9 NZ VIN 2.5] {
     set x [expr {[cmim $name $side $x $base] + 1.5}]
     plate $name PC3 $top -$offset
     bottom $name PC3 $bottom_net $offset
