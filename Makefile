@@ -50,7 +50,7 @@ skew: all
 	@grep -E '^skew_(ps|code)_first' build/skew/spec/monitor/$(CORNER)*/post.log
 
 corners: all
-	@for bench in gain stability offset noise ladder monitor; do \
+	@for bench in gain stability offset noise ladder threshold_shift monitor; do \
 	  for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	  done; \
