@@ -29,7 +29,9 @@ rgo go_source GO 50
 vcal cal_source 0 pwl(0 0 130n 0 130.1n {vdd} 450n {vdd} 450.1n 0)
 rcal cal_source CAL 50
 
-* pulses, START 3 ns after CLK falls
+* pulses, START 3 ns after CLK falls for the reference
+* The data pulse starts 2 ns after the fall and the clock pulse 4 ns after it in the first
+* measurement, and the reverse in the second, the two ends of the arrival range.
 * The lone START at 128 ns has no STOP, so the converter's latch is set when the measurement
 * is started, and the next RSTCAP must clear it.
 vstart start_source 0 pwl(0 0
@@ -38,21 +40,21 @@ vstart start_source 0 pwl(0 0
 + 228n 0 228.1n {vdd} 238n {vdd} 238.1n 0
 + 278n 0 278.1n {vdd} 288n {vdd} 288.1n 0
 + 328n 0 328.1n {vdd} 338n {vdd} 338.1n 0
-+ 378n 0 378.1n {vdd} 388n {vdd} 388.1n 0
-+ 428n 0 428.1n {vdd} 438n {vdd} 438.1n 0
++ 377n 0 377.1n {vdd} 388n {vdd} 388.1n 0
++ 429n 0 429.1n {vdd} 438n {vdd} 438.1n 0
 + 528n 0 528.1n {vdd} 538n {vdd} 538.1n 0
-+ 578n 0 578.1n {vdd} 588n {vdd} 588.1n 0
-+ 628n 0 628.1n {vdd} 638n {vdd} 638.1n 0)
++ 579n 0 579.1n {vdd} 588n {vdd} 588.1n 0
++ 627n 0 627.1n {vdd} 638n {vdd} 638.1n 0)
 vstop stop_source 0 pwl(0 0
 + {178n+ref_width} 0 {178.1n+ref_width} {vdd} 188n {vdd} 188.1n 0
 + {228n+ref_width} 0 {228.1n+ref_width} {vdd} 238n {vdd} 238.1n 0
 + {278n+ref_width} 0 {278.1n+ref_width} {vdd} 288n {vdd} 288.1n 0
 + {328n+ref_width} 0 {328.1n+ref_width} {vdd} 338n {vdd} 338.1n 0
-+ {378n+data_width} 0 {378.1n+data_width} {vdd} 388n {vdd} 388.1n 0
-+ {428n+clock_width} 0 {428.1n+clock_width} {vdd} 438n {vdd} 438.1n 0
++ {377n+data_width} 0 {377.1n+data_width} {vdd} 388n {vdd} 388.1n 0
++ {429n+clock_width} 0 {429.1n+clock_width} {vdd} 438n {vdd} 438.1n 0
 + {528n+ref_width} 0 {528.1n+ref_width} {vdd} 538n {vdd} 538.1n 0
-+ {578n+clock_width} 0 {578.1n+clock_width} {vdd} 588n {vdd} 588.1n 0
-+ {628n+data_width} 0 {628.1n+data_width} {vdd} 638n {vdd} 638.1n 0)
++ {579n+clock_width} 0 {579.1n+clock_width} {vdd} 588n {vdd} 588.1n 0
++ {627n+data_width} 0 {627.1n+data_width} {vdd} 638n {vdd} 638.1n 0)
 rstart start_source START 50
 rstop stop_source STOP 50
 
@@ -67,6 +69,7 @@ xmon START STOP CLK RST_N GO CAL IBIAS VREF
 set num_threads=1
 save VDD VREF CLK START STOP RST_N GO CAL
 save i(vsupply) i(vref) i(vclock) i(vstart) i(vstop) i(vrst) i(vgo) i(vcal)
+save i(v.xmon.vpulse_conv) i(v.xmon.vcore) i(v.xmon.vflash) i(v.xmon.vlogic)
 save SKEW0 SKEW1 SKEW2 SKEW3 SKEW4 SKEW5 RANGE_ERR CAL_ERR DONE
 save CODE_REF0 CODE_REF1 CODE_REF2 CODE_REF3 CODE_REF4 CODE_REF5 CODE_REF6
 save CODE_DATA0 CODE_DATA1 CODE_DATA2 CODE_DATA3 CODE_DATA4 CODE_DATA5 CODE_DATA6
@@ -167,6 +170,23 @@ foreach source p_supply p_ref p_clock p_start p_stop p_rst p_go p_cal
   let average_mw = average * 1e3
   echo "source_power_mw = $&average_mw"
 end
+
+* supply current of each block over the same window, and what no block accounts for
+meas tran supply_average avg i(vsupply) from=140n to=680n
+meas tran reference_average avg i(vref) from=140n to=680n
+let unassigned = -supply_average
+foreach part pulse_conv core flash logic
+  meas tran block_average avg i(v.xmon.v$part) from=140n to=680n
+  let unassigned = unassigned - block_average
+  let block_ua = block_average * 1e6
+  echo "supply_ua_$part = $&block_ua"
+end
+let total_ua = -supply_average * 1e6
+let reference_ua = -reference_average * 1e6
+let unassigned_ua = unassigned * 1e6
+echo "supply_ua_total = $&total_ua"
+echo "supply_ua_vref = $&reference_ua"
+echo "supply_ua_unassigned = $&unassigned_ua"
 .endc
 
 .end

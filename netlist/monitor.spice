@@ -7,49 +7,55 @@
 + CODE_CLOCK0 CODE_CLOCK1 CODE_CLOCK2 CODE_CLOCK3 CODE_CLOCK4 CODE_CLOCK5 CODE_CLOCK6
 + VDD VSS
 
+* Each block takes its supply through its own 0 V source, so the bench can read its current.
+vpulse_conv VDD VDD_CONV 0
+vcore VDD VDD_CORE 0
+vflash VDD VDD_FLASH 0
+vlogic VDD VDD_LOGIC 0
+
 * clock input
-xclkin CLKI CLK VDD VSS sg13g2_buf_4
+xclkin CLKI CLK VDD_LOGIC VSS sg13g2_buf_4
 
 * front end
-xconv START STOP RSTCAP UP UPB VDD VSS pulse_conv
+xconv START STOP RSTCAP UP UPB VDD_CONV VSS pulse_conv
 xcore UP UPB CLKI RSTCAP VCAP VIN IBIAS VBPC VREF
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
 + TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15
-+ VDD VSS core
++ VDD_CORE VSS core
 xflash VIN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15
-+ CLKI IBIAS T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VDD VSS flash
++ CLKI IBIAS T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VDD_FLASH VSS flash
 
 * decisions to the controller
-xtbuf1 TB1 T1 VDD VSS sg13g2_buf_1
-xtbuf2 TB2 T2 VDD VSS sg13g2_buf_1
-xtbuf3 TB3 T3 VDD VSS sg13g2_buf_1
-xtbuf4 TB4 T4 VDD VSS sg13g2_buf_1
-xtbuf5 TB5 T5 VDD VSS sg13g2_buf_1
-xtbuf6 TB6 T6 VDD VSS sg13g2_buf_1
-xtbuf7 TB7 T7 VDD VSS sg13g2_buf_1
-xtbuf8 TB8 T8 VDD VSS sg13g2_buf_1
-xtbuf9 TB9 T9 VDD VSS sg13g2_buf_1
-xtbuf10 TB10 T10 VDD VSS sg13g2_buf_1
-xtbuf11 TB11 T11 VDD VSS sg13g2_buf_1
-xtbuf12 TB12 T12 VDD VSS sg13g2_buf_1
-xtbuf13 TB13 T13 VDD VSS sg13g2_buf_1
-xtbuf14 TB14 T14 VDD VSS sg13g2_buf_1
-xtbuf15 TB15 T15 VDD VSS sg13g2_buf_1
+xtbuf1 TB1 T1 VDD_LOGIC VSS sg13g2_buf_1
+xtbuf2 TB2 T2 VDD_LOGIC VSS sg13g2_buf_1
+xtbuf3 TB3 T3 VDD_LOGIC VSS sg13g2_buf_1
+xtbuf4 TB4 T4 VDD_LOGIC VSS sg13g2_buf_1
+xtbuf5 TB5 T5 VDD_LOGIC VSS sg13g2_buf_1
+xtbuf6 TB6 T6 VDD_LOGIC VSS sg13g2_buf_1
+xtbuf7 TB7 T7 VDD_LOGIC VSS sg13g2_buf_1
+xtbuf8 TB8 T8 VDD_LOGIC VSS sg13g2_buf_1
+xtbuf9 TB9 T9 VDD_LOGIC VSS sg13g2_buf_1
+xtbuf10 TB10 T10 VDD_LOGIC VSS sg13g2_buf_1
+xtbuf11 TB11 T11 VDD_LOGIC VSS sg13g2_buf_1
+xtbuf12 TB12 T12 VDD_LOGIC VSS sg13g2_buf_1
+xtbuf13 TB13 T13 VDD_LOGIC VSS sg13g2_buf_1
+xtbuf14 TB14 T14 VDD_LOGIC VSS sg13g2_buf_1
+xtbuf15 TB15 T15 VDD_LOGIC VSS sg13g2_buf_1
 
 * control inputs
-xrstbuf RSTB RST_N VDD VSS sg13g2_buf_1
-xgobuf GOB GO VDD VSS sg13g2_buf_1
-xcalbuf CALB CAL VDD VSS sg13g2_buf_1
+xrstbuf RSTB RST_N VDD_LOGIC VSS sg13g2_buf_1
+xgobuf GOB GO VDD_LOGIC VSS sg13g2_buf_1
+xcalbuf CALB CAL VDD_LOGIC VSS sg13g2_buf_1
 
 * window select from the controller
-xselbuf0 SEL0 SELD0 VDD VSS sg13g2_buf_1
-xselbuf1 SEL1 SELD1 VDD VSS sg13g2_buf_1
-xselbuf2 SEL2 SELD2 VDD VSS sg13g2_buf_1
-xselbuf3 SEL3 SELD3 VDD VSS sg13g2_buf_1
-xselbuf4 SEL4 SELD4 VDD VSS sg13g2_buf_1
-xselbuf5 SEL5 SELD5 VDD VSS sg13g2_buf_1
-xselbuf6 SEL6 SELD6 VDD VSS sg13g2_buf_1
-xselbuf7 SEL7 SELD7 VDD VSS sg13g2_buf_1
+xselbuf0 SEL0 SELD0 VDD_LOGIC VSS sg13g2_buf_1
+xselbuf1 SEL1 SELD1 VDD_LOGIC VSS sg13g2_buf_1
+xselbuf2 SEL2 SELD2 VDD_LOGIC VSS sg13g2_buf_1
+xselbuf3 SEL3 SELD3 VDD_LOGIC VSS sg13g2_buf_1
+xselbuf4 SEL4 SELD4 VDD_LOGIC VSS sg13g2_buf_1
+xselbuf5 SEL5 SELD5 VDD_LOGIC VSS sg13g2_buf_1
+xselbuf6 SEL6 SELD6 VDD_LOGIC VSS sg13g2_buf_1
+xselbuf7 SEL7 SELD7 VDD_LOGIC VSS sg13g2_buf_1
 
 * controller
 * The bridges stand only between the stdcell boundary buffers and the logic model, so no
