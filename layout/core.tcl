@@ -321,7 +321,7 @@ array unset gate_of
 
 # PMOS row: clock logic, mirror array, cascode and output stage sources
 
-set y [channel PC1s $y {VDD NX VBP NB OVR CS VBPC NT VIN DUMP CKB CKD DNB DLY RSB RSTCAP}]
+set y [channel PC1s $y {VDD NX VBP NB OVR CS VBPC NT VIN NC DUMP CKB CKD DNB DLY RSB RSTCAP}]
 set base [expr {$y + 0.6}]
 set x 0
 
@@ -367,9 +367,12 @@ foreach name {xmt1 xmt2 xmt3 xmt4 xmt5 xmt6} {
 }
 for {set i 1} {$i <= 24} {incr i} {
     set x [expr {[mos xmo$i pmos 4 1 1 $x $base] + 0.6}]
-    sd xmo$i PC1s VIN VDD
+    sd xmo$i PC1s NC VDD
     set gate_of(xmo$i) VBP
 }
+set x [expr {[mos xmco pmos 8 0.4 6 $x $base] + 0.6}]
+sd xmco PC1s VIN NC
+set gate_of(xmco) VBPC
 tapstrip nsc -0.5 [expr {$x - 0.3}] $base PC1s VDD
 well -0.5 [expr {$x - 0.3}] $base [expr {8 + 1.9}]
 set y [expr {$base + 8 + 2.1}]

@@ -9,6 +9,7 @@ C {opin.sym} 2270 -210 0 0 {name=p2 lab=VOUT}
 C {ipin.sym} -120 -350 0 0 {name=p3 lab=VBP}
 C {iopin.sym} -120 -400 0 1 {name=p4 lab=VDD}
 C {iopin.sym} -120 160 0 1 {name=p5 lab=VSS}
+C {ipin.sym} -120 -450 0 0 {name=p6 lab=VBPC}
 N -120 -400 2190 -400 {lab=VDD}
 N -120 -350 2130 -350 {lab=VBP}
 N -120 160 2190 160 {lab=VSS}
@@ -78,7 +79,7 @@ N 760 -400 760 -320 {lab=VDD}
 N 760 -320 760 -290 {lab=VDD}
 N 720 -290 700 -290 {lab=VBP}
 N 700 -290 700 -350 {lab=VBP}
-N 760 -260 760 -210 {lab=VOUT}
+N 760 -260 760 -230 {lab=NC}
 T {two load units} 770 -248 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 870 -290 0 0 {name=MO2 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.36p as=2.72p pd=8.68u ps=17.36u}
@@ -86,7 +87,7 @@ N 890 -400 890 -320 {lab=VDD}
 N 890 -320 890 -290 {lab=VDD}
 N 850 -290 830 -290 {lab=VBP}
 N 830 -290 830 -350 {lab=VBP}
-N 890 -260 890 -210 {lab=VOUT}
+N 890 -260 890 -230 {lab=NC}
 T {two load units} 900 -248 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -290 0 0 {name=MO3 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.36p as=2.72p pd=8.68u ps=17.36u}
@@ -94,7 +95,7 @@ N 1020 -400 1020 -320 {lab=VDD}
 N 1020 -320 1020 -290 {lab=VDD}
 N 980 -290 960 -290 {lab=VBP}
 N 960 -290 960 -350 {lab=VBP}
-N 1020 -260 1020 -210 {lab=VOUT}
+N 1020 -260 1020 -230 {lab=NC}
 T {two load units} 1030 -248 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1130 -290 0 0 {name=MO4 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.36p as=2.72p pd=8.68u ps=17.36u}
@@ -102,7 +103,7 @@ N 1150 -400 1150 -320 {lab=VDD}
 N 1150 -320 1150 -290 {lab=VDD}
 N 1110 -290 1090 -290 {lab=VBP}
 N 1090 -290 1090 -350 {lab=VBP}
-N 1150 -260 1150 -210 {lab=VOUT}
+N 1150 -260 1150 -230 {lab=NC}
 T {two load units} 1160 -248 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -290 0 0 {name=MO5 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.36p as=2.72p pd=8.68u ps=17.36u}
@@ -110,7 +111,7 @@ N 1280 -400 1280 -320 {lab=VDD}
 N 1280 -320 1280 -290 {lab=VDD}
 N 1240 -290 1220 -290 {lab=VBP}
 N 1220 -290 1220 -350 {lab=VBP}
-N 1280 -260 1280 -210 {lab=VOUT}
+N 1280 -260 1280 -230 {lab=NC}
 T {two load units} 1290 -248 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1390 -290 0 0 {name=MO6 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.36p as=2.72p pd=8.68u ps=17.36u}
@@ -118,7 +119,7 @@ N 1410 -400 1410 -320 {lab=VDD}
 N 1410 -320 1410 -290 {lab=VDD}
 N 1370 -290 1350 -290 {lab=VBP}
 N 1350 -290 1350 -350 {lab=VBP}
-N 1410 -260 1410 -210 {lab=VOUT}
+N 1410 -260 1410 -230 {lab=NC}
 T {two load units} 1420 -248 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -290 0 0 {name=MO7 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.36p as=2.72p pd=8.68u ps=17.36u}
@@ -126,7 +127,7 @@ N 1540 -400 1540 -320 {lab=VDD}
 N 1540 -320 1540 -290 {lab=VDD}
 N 1500 -290 1480 -290 {lab=VBP}
 N 1480 -290 1480 -350 {lab=VBP}
-N 1540 -260 1540 -210 {lab=VOUT}
+N 1540 -260 1540 -230 {lab=NC}
 T {two load units} 1550 -248 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 -290 0 0 {name=MO8 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.36p as=2.72p pd=8.68u ps=17.36u}
@@ -134,7 +135,7 @@ N 1670 -400 1670 -320 {lab=VDD}
 N 1670 -320 1670 -290 {lab=VDD}
 N 1630 -290 1610 -290 {lab=VBP}
 N 1610 -290 1610 -350 {lab=VBP}
-N 1670 -260 1670 -210 {lab=VOUT}
+N 1670 -260 1670 -230 {lab=NC}
 T {two load units} 1680 -248 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -290 0 0 {name=MO9 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.36p as=2.72p pd=8.68u ps=17.36u}
@@ -142,7 +143,7 @@ N 1800 -400 1800 -320 {lab=VDD}
 N 1800 -320 1800 -290 {lab=VDD}
 N 1760 -290 1740 -290 {lab=VBP}
 N 1740 -290 1740 -350 {lab=VBP}
-N 1800 -260 1800 -210 {lab=VOUT}
+N 1800 -260 1800 -230 {lab=NC}
 T {two load units} 1810 -248 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1910 -290 0 0 {name=MO10 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.36p as=2.72p pd=8.68u ps=17.36u}
@@ -150,7 +151,7 @@ N 1930 -400 1930 -320 {lab=VDD}
 N 1930 -320 1930 -290 {lab=VDD}
 N 1890 -290 1870 -290 {lab=VBP}
 N 1870 -290 1870 -350 {lab=VBP}
-N 1930 -260 1930 -210 {lab=VOUT}
+N 1930 -260 1930 -230 {lab=NC}
 T {two load units} 1940 -248 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -290 0 0 {name=MO11 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.36p as=2.72p pd=8.68u ps=17.36u}
@@ -158,7 +159,7 @@ N 2060 -400 2060 -320 {lab=VDD}
 N 2060 -320 2060 -290 {lab=VDD}
 N 2020 -290 2000 -290 {lab=VBP}
 N 2000 -290 2000 -350 {lab=VBP}
-N 2060 -260 2060 -210 {lab=VOUT}
+N 2060 -260 2060 -230 {lab=NC}
 T {two load units} 2070 -248 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2170 -290 0 0 {name=MO12 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=1.36p as=2.72p pd=8.68u ps=17.36u}
@@ -166,8 +167,19 @@ N 2190 -400 2190 -320 {lab=VDD}
 N 2190 -320 2190 -290 {lab=VDD}
 N 2150 -290 2130 -290 {lab=VBP}
 N 2130 -290 2130 -350 {lab=VBP}
-N 2190 -260 2190 -210 {lab=VOUT}
+N 2190 -260 2190 -230 {lab=NC}
 T {two load units} 2200 -248 0 0 0.25 0.25 {}
+N 760 -230 2320 -230 {lab=NC}
+C {lab_wire.sym} 1300 -230 0 0 {name=l6 sig_type=std_logic lab=NC}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -170 0 0 {name=MCO l=0.4u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=8.16p as=10.88p pd=50.04u ps=66.72u}
+N 2320 -230 2320 -200 {lab=NC}
+N 2320 -140 2320 -110 {lab=VOUT}
+N 2320 -110 2190 -110 {lab=VOUT}
+C {lab_pin.sym} 2280 -170 0 0 {name=l7 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 2320 -170 0 1 {name=l8 sig_type=std_logic lab=VDD}
+T {cascode on the pvc's bias, keeps
+VIN's swing off VBP} 2370 -230 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2170 0 0 0 {name=MOUT l=0.5u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=6.12p as=9.18p pd=37.36u ps=56.04u}
 N 2190 -210 2190 -30 {lab=VOUT}
