@@ -30,6 +30,7 @@ set num_threads=1
 save VIN VCAP
 let worst_pm = 1000
 let worst_ugf = 0
+let least_gain = 1e9
 
 * vbuf closes its own loop internally with unity feedback, so the loop gain is
 * recovered from the closed-loop response as A = VOUT / (VIN - VOUT).
@@ -48,6 +49,10 @@ foreach level 0.29 0.12
   meas ac phase_at_ugf find loop_phase when loop_mag=1 fall=1
   let pm = 180 + phase_at_ugf
   echo "level $level V: pm $&pm deg at $&ugf Hz"
+  meas ac low_gain find loop_mag at=10k
+  if low_gain < least_gain
+    let least_gain = low_gain
+  end
   if pm < worst_pm
     let worst_pm = pm
     let worst_ugf = ugf
@@ -58,6 +63,10 @@ let phase_margin_deg = worst_pm
 let unity_gain_mhz = worst_ugf / 1e6
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "unity_gain_mhz = $&unity_gain_mhz"
+
+* closed-loop gain error 1 / (1 + A) from the open-loop gain at 10 kHz
+let gain_error_pct = 100 / (1 + least_gain)
+echo "gain_error_pct = $&gain_error_pct"
 .endc
 
 .end

@@ -112,3 +112,43 @@ After the first cut was built, the plan was read again by hand, with the first c
      - serious
      - A measurement starts on a rising edge of GO (low at one rising CLK edge, high at the next), and DONE, the codes and the flags hold until the next rising edge.
      - controller bench case with GO held high for 20 periods; mutant that takes GO as a level
+
+Third round
+-----------
+
+After the model, the flow and the datasheet landed, the specification, the plan, the netlists and the run folders of a clean CI run were read by hand, and the plan's timing was set against the model's agreement sweep. Two whole-monitor runs at ss_hot confirmed R19 and R20. Each finding was fixed in the plan and then in the design. No limit changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The latest pulse ends 5.6 ns after CLK falls, so 19.4 ns remain to the decision, and vbuf took about 18 of them at ss_hot (VIN rising at about 19 mV/ns into fifteen preamp gates). The preamps, overdriven the other way while vbuf slewed, had not recovered at the CLK rise, and the transistors read one code below their static thresholds across the agreement sweep (0.85 LSB at ss_hot).
+     - serious
+     - vbuf settles to 0.1 LSB within 12 ns of the latest pulse end, with the flash as load, so the preamps keep at least 7 ns. The fix is in the circuit, and the model keeps static thresholds. vbuf now has six tail units, a 0.5 um input pair, 24 load units behind a cascode and a smaller Miller cap.
+     - gain bench (vbuf_settle_ns, at the latest arrival); threshold_shift bench at every corner; model agreement sweep at ss_hot
+   * - R19
+     - A 0.4 ns reference at ss_hot ends the search in window 1, where an empty cap (1.17q) reads t = 1, so a dead data and clock path gave SKEW = 0 with no flag.
+     - serious
+     - A data or clock code below 12 (1.5q) raises RANGE_ERR. The empty cap must read below 1.3q and the 0.4 ns pulse above 2q at every corner.
+     - controller bench case with the search in window 1 and no data or clock pulse; mutants of the floor; gain bench rows empty_level and short_level at every corner
+   * - R20
+     - Every bench put START 3 ns after the CLK fall, though the pulses may come from 2 to 4 ns. An error that decays between the arrival and the decision does not cancel in SKEW when the two pulses arrive 2 ns apart, and the monitor at ss_hot read SKEW 3 where 3 ns arrivals read 4.
+     - serious
+     - The monitor bench takes the data pulse at 2 ns and the clock pulse at 4 ns in the first measurement and the reverse in the second. The gain and threshold-shift benches use the latest arrival.
+     - monitor bench at every corner
+   * - R21
+     - The planted faults were one in a circuit, two in the layout and one in the logic, where two circuit faults are asked for and one must move a figure of the model.
+     - serious
+     - A second circuit fault, the comparator's preamp input pair entered at 3.2 um for 32 um, caught by skew_mismatch. The sub-ladder patch stays a layout fault.
+     - [[fault]] entries of the monitor's configuration
+   * - R22
+     - PHASE changed on the CLK fall, and START may follow 2 ns later, so the SoC's selector had under 2 ns to route the announced path.
+     - minor
+     - PHASE announces the coming pulse at the CLK rise before it, just after the decision, which leaves the selector about 25 ns. The datasheet states the wait after power-up before the first GO.
+     - controller bench PHASE cases and mutants; flow's output constraint on PHASE; datasheet timing diagram

@@ -22,6 +22,18 @@ Design failures met while building the monitor, each with its cause and its fix.
 
 **Memory between conversions.** A 1.0 ns conversion that follows a 1.6 ns one reads 1.4 mV (0.2 LSB) higher than one that follows a 0.7 ns one at tt. The cause is the same VBP coupling, through vbuf's tail and the preamp tails while VIN is high. It stays below the skew rows' resolution, but at ss_cold the reused-window reference read t = 8 where the calibration had read t = 9.
 
+**vbuf too slow into the decision.** At ss_hot vbuf took about 18 ns after a 1.6 ns pulse to bring VIN within 0.1 LSB, and the preamps, overdriven the other way while it slewed, had not recovered at the CLK rise. A comparator's threshold after the conversion's own step lay 13.9 mV (2.05 LSB) above its threshold with a steady input at ss_hot and 5.7 mV at tt (threshold_shift bench). A trace of vbuf with the flash as load showed why: the 10 uA first stage and the 150 fF Miller cap set a loop of about 30 MHz at ss_hot, and the 50 uA pull-up never got the output stage out of class A, so VIN rose at about 20 mV/ns and then crept in with a 2.5 ns tail. Six tail units (30 uA), 24 cascoded load units (120 uA), a 9 um Miller cap and a 17 um nulling resistor give about 100 MHz at ss_hot and 62.7 deg of phase margin at ff_cold on the extracted core. The input pair is now 0.5 um long. With the extra tail current a 1 um pair put the tail node 0.14 V from the supply at the top of the range, which compressed the gain there by 5% and lifted vbuf's offset from 66 to 94 mV at ss_hot, so the empty cap read 1.68q. The short pair keeps the offset at about 55 to 60 mV (empty cap 0.88q to 1.05q). A wider pair settled worse. On the schematic with an ideal hold node, VIN settles in 8 to 10.7 ns over the corners, against 16 to 18 ns before. The threshold shift fell to 0.13 LSB at tt and 0.19 LSB at ss_hot (0.1 LSB asked), and the model's agreement sweep at ss_hot to 0.05 LSB (`signoff sim` at 201c533).
+
+**vbuf's settling on the extracted core.** The gain bench prints vbuf_settle_ns from the STOP edge of the 1.6 ns pulse at the latest arrival to the last time VIN lies more than 0.1 LSB from its hold level. On the extracted core it reads 14 to 16 ns, against 10.7 ns for the same deck on the schematic core at ss_hot. vbuf itself is within a few mV about 9 ns after the pulse. The rest is the ladder. While VIN rises the preamps pull every tap up by 12 to 15 mV, and the taps come back with the string's common-mode tail of about 11 ns, held by the chains' channel wiring. VIN follows part of that through the preamps' input capacitance and wanders by about 2 mV 13 ns after the pulse. The taps move with it, so the comparators see less of it than VIN alone shows, but the 12 ns budget is missed and listed as open with the ladder's own settling.
+
+**Memory between conversions doubled with the stronger vbuf.** With 24 load units on VBP, VIN's swing coupled into VBP through their gate-drain capacitance, and VBP, which also biases the charging source, had not recovered at the next pulse. A 1.0 ns conversion after a 1.0 ns one read 1.5 mV above one after a 0.7 ns one (0.73 mV before) on the schematic at ss_hot, and in the whole monitor the first search step, which follows idle conversions, read 2 LSB below the reference conversion, so CAL_ERR was raised with t_ref = 13. A 48u/0.4u cascode between the load units and VIN, biased from VBPC like the charging source's own cascode, brings the memory back to 0.72 mV on the schematic and the overload error at ss_hot from 3.2 to 2.5 mV on the extracted core.
+
+**Power of the faster vbuf.** vbuf now draws 150 uA instead of 60 uA. The monitor's power at tt rose from 0.957 to 1.059 mW on transistors, and with the controller's 0.129 mW from the flow's power report the total is 1.188 mW against 1.2 mW (monitor bench at 0e2f6ff). The monitor bench now prints each block's supply current, so the share can be read. At tt the core draws 379 uA, the flash 456 uA, the pulse converter 4 uA, the logic buffers 3 uA and VREF 100 uA.
+
+**vbuf's gain error at the top of the range.** With six tail units the tail node sits about 0.2 V below the supply at a 0.29 V hold level at ss_hot, and vbuf's open-loop gain there falls to 25 (stability bench, which now prints gain_error_pct). The closed-loop error is 3.85% there and 0.50% at tt, against the plan's 0.5%. It is deterministic and sits inside the measured segment gains, which spread from 0.170 to 0.185 mV/ps at ss_hot, and inside the model's front end. It is listed as open.
+
+**First search step low at ss_hot.** In the whole monitor at ss_hot the first search step, which follows idle conversions and the ladder's move from window 0 to window 4, read code 33 where the reference conversion read 37. The search therefore ended in window 3, REF read t = 13 and CAL_ERR was raised in the first measurement. With the old vbuf both read 35. The reused window reads t = 12 with CAL_ERR low, and SKEW stays inside its rows. The cause has not been found, and the case is listed as open.
+
 ## Comparator
 
 **Preamp gain of 2.8 instead of 6.** The first pair (10u/0.67u) ran in moderate inversion. This PMOS reaches a gm/Id of about 20 at 27 C and 14 to 16 at 125 C, so 0.25 V of load drop gives at most 4 to 5. A 32u/0.21u pair with four fingers keeps the same area, and 24 kOhm loads put the output common mode at 0.30 V.
