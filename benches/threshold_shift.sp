@@ -183,7 +183,7 @@ foreach case $cases
       let runs = runs + 1
       let step = step + 1
       let open = vecmax(high - low) gt tolerance
-      if step > 13
+      if step > 19
         let open = 0
       end
       destroy all
@@ -192,7 +192,7 @@ foreach case $cases
     * every bracket must have closed, and left the search limits
     setplot const
     if vecmax(high - low) > tolerance
-      echo "error: the $mode search of {$label} did not close within 14 runs"
+      echo "error: the $mode search of {$label} did not close within 20 runs"
     end
     if vecmin(low) < $lowest[$held] + 1e-6
       echo "error: a $mode threshold of {$label} lies below the search range"

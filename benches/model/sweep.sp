@@ -4,6 +4,10 @@
 * .csparam conversions: the number of conversions from 128 ns on, one a cycle.
 .include sweep_pulses.spice
 
+* 1 TOhm from every node to ground, about 1 pA, which the operating point at ss_cold
+* needs since vbuf's load cascode came in (it failed at VBP without it)
+.option rshunt=1e12
+
 * supply and bias
 vsupply VDD 0 {vdd}
 ibias VBP 0 20u
