@@ -119,14 +119,18 @@ def load_configuration(root, relative):
     """A sign-off configuration with its included files, as signoff adds them up."""
     root = Path(root)
     spec_rows, corners, includes = [], {}, []
-    pending = [relative]
-    while pending:
-        content = load_toml(root / pending.pop(0))
+
+    # included files' rows come ahead of the including file's own, as in signoff's table
+    def add(name):
+        content = load_toml(root / name)
         included = content.get("include", [])
-        pending.extend([included] if isinstance(included, str) else included)
+        for child in [included] if isinstance(included, str) else included:
+            add(child)
         spec_rows.extend(content.get("spec", []))
         corners.update({corner["name"]: corner for corner in content.get("corner", [])})
         includes.extend(content.get("spice", {}).get("include", []))
+
+    add(relative)
 
     if not corners:
         raise InputError(f"{relative}: no corners")

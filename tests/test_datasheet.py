@@ -192,3 +192,8 @@ def test_missing_run_writes_nothing(tmp_path, capsys):
     assert "missing" in capsys.readouterr().err
     assert sorted(os.listdir(output)) == ["datasheet.md"]
     assert (output / "datasheet.md").read_text() == "the last datasheet\n"
+
+
+def test_included_rows_come_ahead_of_own_rows():
+    configuration = runs.load_configuration(ROOT, "tests/cases/datasheet/own_rows.toml")
+    assert [row.name for row in configuration.rows] == ["gain", "offset", "margin", "power", "settling"]
