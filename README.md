@@ -50,7 +50,7 @@ Every figure below comes from one run of `make test` (which runs `signoff run` o
 | Power of a whole measurement at 20 MHz | 1.2 mW or less | 1.059 mW on transistors, 1.189 mW with the controller | tt | extracted core, whole circuit, and the flow's power report |
 | vbuf phase margin with the flash as load | 60 deg or more | 62.7 to 68.6 deg | every corner, worst at ff_cold | extracted core |
 | Skew error at 3 sigma, 1000 mismatch draws | 2 LSB or less | 1 LSB at tt, ss_hot and ss_cold, 2 LSB at ff_cold | every corner, two seeds each | model |
-| Model against transistors, code transitions | 0.5 LSB or less | 0.15 (tt), 0.05 (ss_hot), 0.15 (ff_cold); ss_cold in the run below | every corner | model and extracted core |
+| Model against transistors, code transitions | 0.5 LSB or less | 0.15 (tt), 0.05 (ss_hot), 0.05 (ss_cold), 0.15 (ff_cold) | every corner | model and extracted core |
 | Controller bench mismatches | 0 | 0 | Verilator | RTL |
 | Outputs unknown after reset | 0 | 0 | Icarus | RTL |
 | Controller in the stock flow, routing violations | 0 | 0 | routed layout | stock OpenROAD flow |

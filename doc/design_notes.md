@@ -128,6 +128,10 @@ The hold levels of the gain bench move by up to 0.2 mV between step settings wit
 
 **Model against the transistors at ss_hot.** After the changes above the agreement sweep met its row at tt (0.15 LSB), ss_cold (0.25) and ff_cold (0.35) in the clean-clone CI run of ec75da3, but at ss_hot the transistors still read one code less than the model over the whole sweep (0.85 LSB, and the third transition fell outside the sweep). A run that printed the flash's nodes every ns shows the cause. At ss_hot the flash input is still rising into the decision (246.7 mV 5 ns before it, 252.8 mV 0.5 ns before it), and comparator 4's preamp output, whose time constant there is about 1.6 ns, still points the wrong way at the CLK rise (-16.5 mV across it with +4.2 mV at its inputs). The latch therefore sees the input of a few ns earlier. The thresholds measured with a steady input do not see this, and neither does the hold level taken 0.5 ns before the decision. The error grows with the step from the reset level, so it is nearly common to the data and clock conversions and moves SKEW by about 0.1 LSB, but it moves every absolute transition at ss_hot. The model has no term for the settling of vbuf and the preamp into the decision yet, so the row stays open at ss_hot.
 
+**Agreement sweep's operating point at ss_cold.** Once vbuf's load cascode came in, the agreement sweep's deck failed its operating point at ss_cold (gmin and source stepping, then the transient operating point, stopped at VBP), while the front-end and threshold decks of the same run solved. A nodeset on VBP and VBPC did not help. A 1 TOhm shunt from every node (`.option rshunt`), about 1 pA, lets it solve at all four corners, and the sweep at ss_cold then agreed with the model to 0.05 LSB.
+
+**Threshold search that did not close.** The threshold-shift bench bisects all fifteen comparators at once on VIN - TAP at the hold point, which it measures anew in each run. With the faster vbuf the measured difference moved a little from run to run at tt, and one bracket was still wider than 0.15 mV after 14 runs, so the bench stopped with an error in the clean-clone run of e24d65d. It now allows 20 runs, and tt closed at 0.13 LSB.
+
 **Model against the monitor's mismatch draws.** `make model-check` at 653de90 set the model against the ten monitor draws of doc/mismatch.md, which make mc recorded at a646020, before the tap caps were halved. SKEW agrees in 10 of 20 measurements, and the codes in 1. The model mostly reads CODE_REF one code high, and at ss_hot it reads one code high on the data and clock pulses too, which is the settling into the decision that the agreement sweep shows there. The draws of the monitor deck and of the block decks are different instances at one seed, so one code of difference is within what the offsets alone allow, and every miss is listed in doc/model_check.md.
 
 **Smaller tap caps lengthen the kickback settling at the locked corners.** The ladder bench under mismatch (five seeds a corner at 1d7ffb6) shows what halving the tap caps cost. A window move now settles in 17.8 to 18.0 ns at tt, 15.6 to 15.7 ns at ff_cold and 20.2 to 20.5 ns at ss_hot and ss_cold, against 22.5 to 22.7 ns before at ss_cold and ff_cold, but the settling after the flash's kickback grew from 10.7 to 13.4 ns to 17.4 to 17.6 ns at tt and 18.5 to 18.7 ns at ff_cold, against the plan's 15 ns. The kick's peak grew to 25 mV at tt and 41 mV at ff_cold. The caps trade one budget against the other, so neither settling budget is met at every corner with either size. The monitor's codes stay right at every locked corner, and the agreement sweep and the model's tap shift include the kick as it is. A string of lower resistance, or shorter wiring on the chains, would shorten both and is the next thing to try.
