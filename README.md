@@ -94,7 +94,7 @@ Other targets:
 
 `signoff` is the project's sign-off tool and must be installed. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each row with its reason. The locked corners and limits are in `signoff/akimbo.limits.toml` (the whole monitor) and `signoff/core.limits.toml` (the drawn core), exact copies of the locked files, and `signoff run` compares them itself.
 
-CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone of commit ec75da3 with an empty HOME, on this 8-core machine with nothing else running, it took 50 min 22 s of wall time and 319 CPU-minutes (19,033 s user and 91 s system). signoff/akimbo.toml took about 46 minutes of that: 31 minutes for its rows and 15 minutes for its three planted faults. The longest single jobs are the agreement sweeps of the model bench, 14 to 17 minutes a corner. signoff/core.toml took about 4 minutes. `signoff run signoff/core.toml` ends in SIGNOFF PASS and `signoff run signoff/akimbo.toml` in SIGNOFF OPEN, with only the model's agreement at ss_hot open.
+CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone of commit a820874 with an empty HOME, on this 8-core machine, it took 61 min 46 s of wall time and 429 CPU-minutes (25,640 s user and 114 s system); during its first 10 minutes one model-bench run at ss_cold shared the machine. signoff/akimbo.toml took about 56 minutes of that: 33 minutes for its rows and 23 minutes for its four planted faults, and signoff/core.toml about 4 minutes. `signoff run signoff/core.toml` ends in SIGNOFF PASS and `signoff run signoff/akimbo.toml` in SIGNOFF OPEN, with the threshold shift and vbuf's settling, the project's own rows, open. The run is over the specification's aim of 30 minutes.
 
 ## Folders
 
