@@ -117,7 +117,10 @@ while k < 8
   let k = k + 1
 end
 
-* settling to LSB/10 after the move from k = 0 to k = 7 at 900 ns
+* settling to LSB/10 after the move from k = 0 to k = 7 at 900 ns, and after the move from
+* k = 7 to k = 3 at 1000 ns
+* The second is the slower one: a middle window sees the highest string impedance, and the
+* whole sub-ladder moves by 4q as one common mode.
 let limit = lsb / 10
 let final = (time ge 990n) * (time le 998n)
 let after_move = (time ge 900n) * (time le 1000n)
@@ -131,7 +134,24 @@ while j < 16
   end
   let j = j + 1
 end
-let settle_move_ns = (last - 900n) * 1e9
+let settle_move_top_ns = (last - 900n) * 1e9
+let final = (time ge 1090n) * (time le 1099n)
+let after_move = (time ge 1000n) * (time le 1100n)
+let last = 1000n
+let j = 1
+while j < 16
+  let target = mean(v(tap$&j) * final) / mean(final)
+  let late = vecmax((abs(v(tap$&j) - target) gt limit) * after_move * time)
+  if late > last
+    let last = late
+  end
+  let j = j + 1
+end
+let settle_move_middle_ns = (last - 1000n) * 1e9
+let settle_move_ns = settle_move_top_ns
+if settle_move_middle_ns > settle_move_ns
+  let settle_move_ns = settle_move_middle_ns
+end
 
 * kickback of the clocked flash at k = 3, CLK rising at 1150 ns and falling at 1175 ns
 let quiet = (time ge 1090n) * (time le 1099n)
@@ -166,6 +186,8 @@ let kick_peak_mv = 1000 * kick
 
 echo "lsb_mv = $&lsb_mv"
 echo "window_error_lsb = $&window_error_lsb"
+echo "settle_move_top_ns = $&settle_move_top_ns"
+echo "settle_move_middle_ns = $&settle_move_middle_ns"
 echo "settle_move_ns = $&settle_move_ns"
 echo "settle_kick_ns = $&settle_kick_ns"
 echo "kick_peak_mv = $&kick_peak_mv"

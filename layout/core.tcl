@@ -453,7 +453,7 @@ set x 0
 foreach {name side top bottom_net offset} [list \
         xchold $chold_size VCAP VSS 6 \
         xcbp 20 VDD VBP 5 \
-        xcbpc 20 VDD VBPC 5 \
+        xcbpc 14 VDD VBPC 5 \
         xcdly 10 DN VSS 2.5 \
         xcc 9 NZ VIN 2.5] {
     set x [expr {[cmim $name $side $x $base] + 1.5}]

@@ -92,11 +92,13 @@ N 760 100 760 160 {lab=VBPC}
 N 760 160 820 160 {lab=VBPC}
 T {weak diode leaves 0.24 to
 0.3 V across MSRC} 900 90 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 40 0 0 {name=CBPC model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 40 0 0 {name=CBPC model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 N 1200 0 1200 10 {lab=VDD}
 N 1200 70 1200 240 {lab=VBPC}
-T {holds VBPC through
-the steering edges} 1190 150 0 1 0.25 0.25 {}
+T {holds VBPC through the
+steering edges, small so the
+5 uA diode settles it soon
+after power-up} 1190 130 0 1 0.25 0.25 {}
 N 820 240 1360 240 {lab=VBPC}
 N 960 240 960 290 {lab=VBPC}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1380 100 0 0 {name=MSRC l=1u w=148u ng=37 m=1 model=sg13_lv_pmos spiceprefix=X
