@@ -38,9 +38,10 @@ def timing(path):
         base = level[name]
         axis.step(times, [base + high * value for value in values], where="post", color="black", lw=1.2)
 
-    def bus(name, labels, first=0.5):
+    def bus(name, labels, first=0.5, edges=None):
         base = level[name]
-        edges = [first + index * period for index in range(len(labels) + 1)]
+        if edges is None:
+            edges = [first + index * period for index in range(len(labels) + 1)]
         for start, end, label in zip(edges, edges[1:], labels):
             middle = base + high / 2
             axis.plot([start, start + 0.05, end - 0.05, end, end - 0.05, start + 0.05, start],
@@ -66,9 +67,11 @@ def timing(path):
     wave("START", start_times + [cycles], start_values + [0])
     wave("STOP", stop_times + [cycles], stop_values + [0])
 
-    # PHASE moves at the rise, half a period ahead of SEL and the state
+    # PHASE moves at the rise, half a period ahead of SEL and the state, and the first search
+    # step's window goes out with its announcement
     bus("PHASE", ["0", "1", "1", "1", "1", "2", "3", "0"], first=-1.0)
-    bus("SEL", ["last k", "4", "4b2+2", "4b2+2b1+1", "k", "k", "k", "k"], first=-0.5)
+    bus("SEL", ["last k", "4", "4b2+2", "4b2+2b1+1", "k", "k", "k", "k"],
+        edges=[-1.0, 0.0] + [1.5 + index * period for index in range(7)])
     bus("state", ["IDLE", "SEARCH1", "SEARCH2", "SEARCH3", "REF", "DATA", "CLOCK", "IDLE"], first=-0.5)
     wave("DONE", [-1.0, 0.5, 6.5, cycles], [1, 0, 1, 1])
 

@@ -34,9 +34,9 @@ set_input_delay -clock CLK -clock_fall -max 15.0 [get_ports {GO CAL RST_N}]
 set_input_delay -clock CLK -clock_fall -min 2.0 [get_ports {GO CAL RST_N}]
 
 # ladder window
-# The ladder settles between the fall of CLK and the next decision, and the drawn ladder
-# needs up to 22.7 ns of those 25 ns. SEL must therefore leave within 2 ns of the fall,
-# which is 23 ns before the next rise.
+# The ladder settles between the fall of CLK and the next decision, and needs all of those
+# 25 ns. SEL must therefore leave within 2 ns of the fall, which is 23 ns before the next rise.
+# The first search step's window leaves from the rise before, with a period to spare.
 set_output_delay -clock CLK -max 23.0 [get_ports {SEL[*]}]
 set_output_delay -clock CLK -min 0.0 [get_ports {SEL[*]}]
 

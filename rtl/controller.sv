@@ -6,7 +6,8 @@
 // reports each as 8k + t. With CAL low the search is skipped and the last window is reused.
 // Every conversion lasts one clock period: on a falling edge the controller samples T and sets
 // SEL for the next low phase, and PHASE announces that low phase's pulse at the rising edge
-// before it, just after the comparators decide. A measurement starts on a rising edge of GO,
+// before it, just after the comparators decide. The first search step's window 4 goes out
+// with that announcement, half a period early. A measurement starts on a rising edge of GO,
 // and the results and DONE hold until the next one.
 
 module controller (
@@ -129,15 +130,17 @@ module controller (
         endcase
     end
 
+    logic [7:0] sel_held;
+
     always_ff @(negedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            state  <= IDLE;
-            window <= 3'd0;
-            SEL    <= 8'b0000_0001;
+            state    <= IDLE;
+            window   <= 3'd0;
+            sel_held <= 8'b0000_0001;
         end else begin
-            state  <= state_next;
-            window <= window_next;
-            SEL    <= 8'b0000_0001 << window_next;
+            state    <= state_next;
+            window   <= window_next;
+            sel_held <= 8'b0000_0001 << window_next;
         end
     end
 
@@ -148,6 +151,21 @@ module controller (
     state_t announced;
 
     assign announced = following(state, GO && !go_seen, CAL);
+
+    // early window for the first search step
+    // The move from the last window to window 4 is the ladder's longest, and a middle window
+    // settles slowest, so window 4 is selected at the rise that announces the step. The
+    // comparators' decision at that rise belongs to an idle conversion.
+    logic preselect;
+
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N)
+            preselect <= 1'b0;
+        else
+            preselect <= (announced == SEARCH1);
+    end
+
+    assign SEL = preselect ? 8'b0001_0000 : sel_held;
 
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin

@@ -129,6 +129,8 @@ MUTANTS = {
     "GO taken as a level": ("assign start = go_seen && !go_before;", "assign start = go_seen;"),
     "CAL_ERR at t 4 to 11": ("(count < 4'd3) || (count > 4'd12)", "(count < 4'd4) || (count > 4'd11)"),
     "window 0 not flagged": (" || (window == 3'd0);", ";"),
+    "first window at the fall": ("assign SEL = preselect ? 8'b0001_0000 : sel_held;", "assign SEL = sel_held;"),
+    "first window held on": ("preselect <= (announced == SEARCH1);", "preselect <= preselect | (announced == SEARCH1);"),
 }
 
 

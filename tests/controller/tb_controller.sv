@@ -233,7 +233,7 @@ module tb_controller;
         previous = failures;
         expect_at(45, 0, 0, 0);
         #15 GO = 1'b0;
-        expect_at(70, 1, 0, 0);    // SEARCH1 announced at the 50 ns rise
+        expect_at(70, 1, 4, 0);    // SEARCH1 announced at the 50 ns rise, with its window
         expect_at(80, 1, 4, 0);    // SEARCH1, reference 3.7 q is below 4.5 q
         expect_at(130, 1, 2, 0);   // SEARCH2
         expect_at(180, 1, 3, 0);   // SEARCH3

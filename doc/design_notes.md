@@ -32,7 +32,7 @@ Design failures met while building the monitor, each with its cause and its fix.
 
 **vbuf's gain error at the top of the range.** With six tail units the tail node sits about 0.2 V below the supply at a 0.29 V hold level at ss_hot, and vbuf's open-loop gain there falls to 25 (stability bench, which now prints gain_error_pct). The closed-loop error is 3.85% there and 0.50% at tt, against the plan's 0.5%. It is deterministic and sits inside the measured segment gains, which spread from 0.170 to 0.185 mV/ps at ss_hot, and inside the model's front end. It is listed as open.
 
-**First search step low at ss_hot.** In the whole monitor at ss_hot the first search step read code 33 where the reference conversion read 37, so the search ended in window 3, REF read t = 13 and CAL_ERR was raised in the first measurement. A trace of VCAP, VIN, VBP, VBPC and the taps through the first conversions (monitor deck at a820874, extracted core) showed VCAP 22% low in the first step, 0.143 V against 0.182 V for the same 1.075 ns pulse in REF. The cascode bias VBPC was still at 0.36 V against its 0.14 V, so the charging source had too little headroom. The 10 ns supply ramp pulls VBP and VBPC up to about 0.95 V through their decoupling caps and the gates on them. VBP then comes down with the 20 uA reference and VBPC with its 5 uA sink, which gives about 4 mV/ns into the 1 pF or so on VBPC once vbuf's cascode gate had joined it. VBPC needed some 300 ns. The cascode-bias cap is now 14 um square instead of 20 um, half the area, and the monitor bench holds reset until 230 ns and sees the first GO at 250 ns, which the datasheet gives as the power-up wait. In the same deck with the smaller cap VBPC is within 10 mV of its level 230 ns after the ramp. With the new timing the search ends in window 4 with t = 4 at ss_hot and in window 3 with t = 10 at ss_cold, CAL_ERR is low in both measurements, and SKEW reads +3 and -3 (`signoff sim` of the monitor at both corners). The gain rows are unchanged (core configuration, 0.1645 to 0.2045 mV/ps). At ss_hot the first step still reads code 39 against the reference's 36, which is the ladder's move from window 0 to 4 (see Ladder).
+**First search step low at ss_hot.** In the whole monitor at ss_hot the first search step read code 33 where the reference conversion read 37, so the search ended in window 3, REF read t = 13 and CAL_ERR was raised in the first measurement. A trace of VCAP, VIN, VBP, VBPC and the taps through the first conversions (monitor deck at a820874, extracted core) showed VCAP 22% low in the first step, 0.143 V against 0.182 V for the same 1.075 ns pulse in REF. The cascode bias VBPC was still at 0.36 V against its 0.14 V, so the charging source had too little headroom. The 10 ns supply ramp pulls VBP and VBPC up to about 0.95 V through their decoupling caps and the gates on them. VBP then comes down with the 20 uA reference and VBPC with its 5 uA sink, which gives about 4 mV/ns into the 1 pF or so on VBPC once vbuf's cascode gate had joined it. VBPC needed some 300 ns. The cascode-bias cap is now 14 um square instead of 20 um, half the area, and the monitor bench holds reset until 230 ns and sees the first GO at 250 ns, which the datasheet gives as the power-up wait. In the same deck with the smaller cap VBPC is within 10 mV of its level 230 ns after the ramp. With the new timing the search ends in window 4 with t = 4 at ss_hot and in window 3 with t = 10 at ss_cold, CAL_ERR is low in both measurements, and SKEW reads +3 and -3 (`signoff sim` of the monitor at both corners). The gain rows are unchanged (core configuration, 0.1645 to 0.2045 mV/ps). At ss_hot the first step still read code 39 against the reference's 36, which was the ladder's move from window 0 to 4 (see Ladder).
 
 **The flash's preamp tails kick VBP.** The same trace shows the reference conversion of the second measurement, which follows an empty conversion, 2.9 mV (0.4 LSB) below the first measurement's reference at ss_hot. VBP sat 1.8 mV higher at its pulse. Each VIN step moves the fifteen preamp tail nodes, and their 75 tail units couple that into VBP, which also biases the charging source and recovers through the 20 uA diode in some 30 ns. With the flash's VBP on an ideal source the difference fell to 1.4 mV, and a 30 kOhm series resistor to the flash made the power-up far slower. SKEW takes data and clock from conversions that each follow a converted pulse, so the skew rows keep it, but the reference code can move by one between a search and a reused window. The case is listed as open.
 
@@ -126,7 +126,7 @@ The hold levels of the gain bench move by up to 0.2 mV between step settings wit
 
 **Front-end memory.** At ff_cold the agreement sweep's hold levels sat 2.1 to 3.5 mV above the model's front end at the same widths, which put the model's transitions 0.45 LSB late. The front-end run had converted 0.4 to 1.6 ns in steps of 0.3 ns, each pulse after a shorter one, while in the sweep, as in a measurement, each pulse follows one of nearly its own width. A conversion keeps a little memory of the one before (about 9 mV per ns of the earlier width at ff_cold). The front-end run now converts 0.4, 0.8, 1.2 and 1.6 ns twice each and measures the second, and the sweep's levels then lie within 0.4 mV of it at ss_hot.
 
-**A move into a middle window takes twice the budget.** The ladder bench timed only the move from window 0 to window 7, and window 7 hangs straight from VREF, so it is the fastest. A move from window 7 to window 3, now also timed, settles in 44.0 ns at ss_hot and 39.0 ns at tt against the plan's 20 ns, while the move to window 7 takes 20.2 and 17.8 ns (`signoff sim` of the ladder bench, extracted core). A move shifts the whole sub-ladder as one common mode, and at a middle window the string's Thevenin resistance is about 1.2 kOhm. Charge put on every tap at once (15 sources of 20 uA for 0.4 ns at ff_cold) decays with 6.7 ns. Without the extracted wiring caps it decays with 6.0 ns, without the wiring, the tap caps and the flash with 3.7 ns, so the window switches' own junctions, sized for the on-resistance budget, hold about half of it. A string of lower resistance would need wider switches for the same on-resistance share, which brings their capacitance back. In the monitor at ss_hot the taps of window 4 were still 9 mV low when the first search step decided, 25 ns after the move from window 0, so that step reads about 3 codes high. The later steps move by 2q and q and carry smaller errors of the same sign, which the reference's t = 3 to 12 range absorbs, and data and clock are converted in a window that no longer moves. The budget is listed as open.
+**A move into a middle window takes twice the budget.** The ladder bench timed only the move from window 0 to window 7, and window 7 hangs straight from VREF, so it is the fastest. A move from window 7 to window 3, now also timed, settles in 44.0 ns at ss_hot and 39.0 ns at tt against the plan's 20 ns, while the move to window 7 takes 20.2 and 17.8 ns (`signoff sim` of the ladder bench, extracted core). A move shifts the whole sub-ladder as one common mode, and at a middle window the string's Thevenin resistance is about 1.2 kOhm. Charge put on every tap at once (15 sources of 20 uA for 0.4 ns at ff_cold) decays with 6.7 ns. Without the extracted wiring caps it decays with 6.0 ns, without the wiring, the tap caps and the flash with 3.7 ns, so the window switches' own junctions, sized for the on-resistance budget, hold about half of it. A string of lower resistance would need wider switches for the same on-resistance share, which brings their capacitance back. In the monitor at ss_hot the taps of window 4 were still 9 mV low when the first search step decided, 25 ns after the move from window 0, so that step read code 39 against the reference's 36. The controller now puts window 4 out at the rising edge that announces the first step, which gives that move 50 ns, and the first step reads 37 against 36 at ss_hot and 37 against 37 at tt (`signoff sim` of the monitor). The later steps move by 2q and q within 25 ns and carry smaller errors of the same sign, which the reference's t = 3 to 12 range absorbs, and data and clock are converted in a window that no longer moves. The budget is listed as open.
 
 **Thresholds on the ladder's own taps.** At ss_hot the transistors still read one code less than the model across the sweep (0.85 LSB, with the third transition outside the sweep), though levels and taps matched. At the CLK rise the latches kick every tap by 12 to 14 mV, and a slow latch still sees part of that while it decides. The threshold run had driven the taps from ideal sources through 3 kOhm and 200 fF, which take the kick away within a fraction of a ns, and so it missed this. It now takes each comparator's tap from the core's own ladder at window 4 through a series source, which keeps the ladder's impedance in the kick's path while the bisection still moves all fifteen comparators at once. The offsets it prints are the thresholds against the taps at rest, kick included.
 
