@@ -32,11 +32,14 @@ WIDTHS_NS = [0.4, 0.8, 1.2, 1.6]
 LSB_PS = 37.5
 TAPS = 15
 
-# agreement sweep: 33 conversions in 0.1 LSB steps, split over parallel decks
+# agreement sweep: 33 steps of 0.1 LSB, converted within 3 steps of the model's transitions
 SWEEP_STEPS = 33
 SWEEP_STEP_LSB = 0.1
-SWEEP_DECKS = 3
+SWEEP_REACH = 3
 OFFSET_RANGE_MV = 20.0
+
+# the noise bench's conversion-gain circuit, from its heading to the next blank line
+NOISE_CONVERSION = "* conversion gain, pulse_conv, pvc and vbuf into a second flash"
 
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|"
                    r"timestep too small|no such command|unable to open|undefined parameter|"
@@ -47,21 +50,32 @@ def stdcells():
     return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
-def write_deck(folder, name, source, header, netlist, replace=None):
+def write_deck(folder, name, source, header, netlist, replace=None, drop=()):
     """A deck for this corner: the bench's body after signoff's models and cells.
 
     The body's own .include of the core is dropped, since the netlist holds this run's core,
     and the flash is included from the project. replace swaps whole lines, each of which
-    must be there.
+    must be there. drop names heading lines, each of which must be there, whose block is
+    left out up to the next blank line.
     """
     replace = dict(replace or {})
+    drop = set(drop)
     body = []
+    dropping = False
     for line in Path(source).read_text().splitlines()[1:]:
         if line.startswith(".include ../netlist/"):
             continue
+        if line in drop:
+            drop.discard(line)
+            dropping = True
+        if dropping and line.strip():
+            continue
+        dropping = False
         body.append(replace.pop(line, line))
     if replace:
         raise BenchError(f"{source}: no line {next(iter(replace))!r}")
+    if drop:
+        raise BenchError(f"{source}: no line {next(iter(drop))!r}")
     text = [f"* akimbo-gauge model bench: {name}",
             f".include {header}",
             f".include {stdcells()}",
@@ -82,9 +96,16 @@ def check_log(name, text):
 
 def run_deck(deck):
     log = deck.with_suffix(".log")
+    started = time.monotonic()
     with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
-                                stderr=subprocess.STDOUT).returncode
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out,
+                                   stderr=subprocess.STDOUT)
+        # wait4 rather than wait, for this child's own CPU time
+        _, wait_status, usage = os.wait4(process.pid, 0)
+        status = process.returncode = os.waitstatus_to_exitcode(wait_status)
+    name = os.path.relpath(deck, os.environ.get("SIGNOFF_DIR", deck.parent))
+    print(f"note: {name} took {usage.ru_utime + usage.ru_stime:.1f} s of CPU in "
+          f"{time.monotonic() - started:.1f} s", flush=True)
     text = log.read_text()
     if status != 0:
         raise BenchError(f"{deck.name}: ngspice exited with {status}")
@@ -137,9 +158,11 @@ def noise(values):
 def block_runs(folder, header, netlist):
     sources = {"frontend": DECKS / "frontend.sp", "noise": ROOT / "benches" / "noise.sp",
                "ladder": DECKS / "ladder.sp", "thresholds": DECKS / "thresholds.sp"}
-    # the noise bench's own conversion-gain transient is left out here
+    # The noise bench's own conversion-gain transient is left out here, and so is its circuit,
+    # which shares only ideal sources with the rest and so only costs time in every analysis.
     replace = {"noise": {".csparam conversion_gain=1": ".csparam conversion_gain=0"}}
-    decks = {name: write_deck(folder, name, source, header, netlist, replace.get(name))
+    drop = {"noise": [NOISE_CONVERSION]}
+    decks = {name: write_deck(folder, name, source, header, netlist, replace.get(name), drop.get(name, ()))
              for name, source in sources.items()}
     results = dict(zip(decks, run_decks(list(decks.values()))))
     return {"front_end": front_end(results["frontend"]), "ladder": ladder(results["ladder"]),
@@ -193,6 +216,31 @@ def counts(values, conversions, deck):
     return np.asarray(flash.count(bits), dtype=int)
 
 
+def near_groups(widths, model_widths, chosen, reach=SWEEP_REACH):
+    """Sweep steps within reach of the step nearest each of the model's chosen transitions,
+    a group each, and one group for two that share a step."""
+    groups = []
+    for j in sorted(chosen):
+        nearest = int(np.argmin(np.abs(np.asarray(widths) - model_widths[j - 1])))
+        group = list(range(max(0, nearest - reach), min(len(widths), nearest + reach + 1)))
+        if groups and group[0] <= groups[-1][-1]:
+            groups[-1] = sorted(set(groups[-1]) | set(group))
+        else:
+            groups.append(group)
+    return groups
+
+
+def runs_of(steps):
+    """Consecutive steps in groups, one deck each."""
+    groups = []
+    for step in steps:
+        if groups and step == groups[-1][-1] + 1:
+            groups[-1].append(step)
+        else:
+            groups.append([step])
+    return groups
+
+
 def transistor_transitions(widths, codes, chosen):
     """Width midway between the last conversion below count j and the first at or above it."""
     found = {}
@@ -203,6 +251,39 @@ def transistor_transitions(widths, codes, chosen):
             continue
         first = above[0]
         found[j] = (widths[first - 1] + widths[first]) / 2
+    return found
+
+
+def settled_transitions(widths, steps, codes, chosen):
+    """The transitions that transistor_transitions would find on the whole sweep, from
+    conversions at some of its steps only, or None while one may lie among the others.
+
+    The count rises with width, so a transition is settled by a step below j next to one at
+    or above it. Counts that fall anywhere leave it to the whole sweep.
+    """
+    steps = list(steps)
+    codes = np.asarray(codes)
+    if len(steps) != len(codes) or not steps:
+        raise BenchError(f"{len(codes)} counts for {len(steps)} sweep steps")
+    if np.any(np.diff(steps) <= 0) or steps[0] < 0 or steps[-1] >= len(widths):
+        raise BenchError(f"sweep steps {steps} are not in order within the sweep")
+    if np.any(np.diff(codes) < 0):
+        return None
+    found = {}
+    for j in chosen:
+        above = np.nonzero(codes >= j)[0]
+        if len(above) == 0:
+            if steps[-1] != len(widths) - 1:
+                return None
+            found[j] = None
+            continue
+        first = above[0]
+        if steps[first] == 0:
+            found[j] = None
+        elif first > 0 and steps[first - 1] == steps[first] - 1:
+            found[j] = (widths[steps[first] - 1] + widths[steps[first]]) / 2
+        else:
+            return None
     return found
 
 
@@ -218,21 +299,42 @@ def transition_errors(measured, model_widths, chosen, lsb_ps):
     return errors
 
 
+def convert(folder, widths, groups, first_part, window, header, netlist):
+    """Counts and hold levels of the transistors at each group's steps, one deck a group."""
+    decks = [sweep_deck(folder, first_part + part, [widths[step] for step in group], window, header, netlist)
+             for part, group in enumerate(groups)]
+    results = run_decks(decks)
+    found = {}
+    for part, (values, group) in enumerate(zip(results, groups)):
+        name = f"sweep{first_part + part}"
+        codes = counts(values, len(group), name)
+        for index, step in enumerate(group):
+            found[step] = (int(codes[index]), need(values, f"level_mv_{index}", name))
+    return found
+
+
 def agreement(folder, instance, window, t_ref, header, netlist):
     widths, chosen, model_widths, lsb_ps = sweep_widths(instance, window, t_ref, mismatch.REFERENCE_NS)
-    parts = np.array_split(widths, SWEEP_DECKS)
-    decks = [sweep_deck(folder, part, list(chunk), window, header, netlist)
-             for part, chunk in enumerate(parts)]
-    results = run_decks(decks)
-    codes = np.concatenate([counts(values, len(chunk), f"sweep{part}")
-                            for part, (values, chunk) in enumerate(zip(results, parts))])
-    levels = np.concatenate([[need(values, f"level_mv_{i}", f"sweep{part}") for i in range(len(chunk))]
-                             for part, (values, chunk) in enumerate(zip(results, parts))])
-
     lines = [f"sweep_window = {window}", f"sweep_lsb_ps = {lsb_ps:.4f}"]
-    for width, code, level in zip(widths, codes, levels):
+
+    # steps next to the model's transitions, then the rest only if a transition lies beyond them
+    groups = near_groups(widths, model_widths, chosen)
+    found = convert(folder, widths, groups, 0, window, header, netlist)
+    steps = sorted(found)
+    measured = settled_transitions(widths, steps, [found[step][0] for step in steps], chosen)
+    if measured is None:
+        rest = runs_of([step for step in range(len(widths)) if step not in found])
+        lines.append(f"note: a transition lies beyond the steps next to the model's; "
+                     f"converting the other {sum(map(len, rest))} steps")
+        found.update(convert(folder, widths, rest, len(groups), window, header, netlist))
+        steps = sorted(found)
+        measured = transistor_transitions(widths, np.array([found[step][0] for step in steps]), chosen)
+
+    codes = np.array([found[step][0] for step in steps])
+    levels = np.array([found[step][1] for step in steps])
+    converted = widths[steps]
+    for width, code, level in zip(converted, codes, levels):
         lines.append(f"note: sweep {width:.5f} ns reads t = {code} at {level:.3f} mV")
-    measured = transistor_transitions(widths, codes, chosen)
     errors = transition_errors(measured, model_widths, chosen, lsb_ps)
     for j, error in zip(chosen, errors):
         if measured[j] is None:
@@ -241,7 +343,7 @@ def agreement(folder, instance, window, t_ref, header, netlist):
             lines.append(f"transition_{j}_transistors_ns = {measured[j]:.5f}")
         lines.append(f"transition_{j}_model_ns = {model_widths[j - 1]:.5f}")
     lines.append(f"transition_error_lsb = {max(errors):.4f}")
-    np.savetxt(folder / "sweep.csv", np.column_stack([widths, codes, levels]), delimiter=",",
+    np.savetxt(folder / "sweep.csv", np.column_stack([converted, codes, levels]), delimiter=",",
                header="width_ns,count,level_mv", comments="", fmt=["%.6f", "%d", "%.4f"])
     return lines
 

@@ -69,6 +69,47 @@ def test_offsets_at_the_edge_of_the_bisection_fail():
         bench.comparators(values)
 
 
+def test_a_dropped_block_ends_at_the_next_blank_line(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    source = tmp_path / "bench.sp"
+    source.write_text("* bench\nr1 a 0 1k\n\n* second circuit\nr2 b 0 1k\n+ r=1\n\nr3 c 0 1k\n"
+                      ".csparam gain=1\n.end\n")
+    deck = bench.write_deck(tmp_path, "deck", source, "header.spice", "cells.spice",
+                            {".csparam gain=1": ".csparam gain=0"}, ["* second circuit"])
+    body = deck.read_text().splitlines()[5:]
+    assert body == ["r1 a 0 1k", "", "", "r3 c 0 1k", ".csparam gain=0", ".end"]
+    with pytest.raises(bench.BenchError, match="third"):
+        bench.write_deck(tmp_path, "deck", source, "header.spice", "cells.spice", drop=["* third circuit"])
+
+
+def test_the_model_bench_drops_the_noise_benchs_conversion_circuit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    deck = bench.write_deck(tmp_path, "noise", ROOT / "benches" / "noise.sp", "header.spice", "cells.spice",
+                            drop=[bench.NOISE_CONVERSION])
+    text = deck.read_text()
+    assert "xconv_flash" not in text and "vstart" not in text
+    assert "xflash VIN" in text and "xsource" in text and "rthermal" in text
+
+
+def test_run_deck_reports_its_cpu_and_fails_on_an_error(tmp_path, monkeypatch, capsys):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\nif grep -q bad \"$2\"; then echo 'Error: bad deck'; exit 1; fi\n"
+                    "echo 'level_mv_0p4 = 128.5'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    deck = tmp_path / "good.sp"
+    deck.write_text("* good\n")
+    assert bench.run_deck(deck)["level_mv_0p4"] == [128.5]
+    assert "note: good.sp took" in capsys.readouterr().out
+    deck = tmp_path / "bad.sp"
+    deck.write_text("* bad\n")
+    with pytest.raises(bench.BenchError, match="exited with 1"):
+        bench.run_deck(deck)
+
+
 # sweep
 
 def test_pulses_put_stop_one_width_after_start():
@@ -111,6 +152,71 @@ def test_transition_error_is_the_distance_in_lsb_and_the_worst_is_taken_in_eithe
     assert missing == pytest.approx([1.7])
 
 
+def test_steps_near_the_model_transitions_form_one_deck_each():
+    widths = 1.0 + np.arange(33) * 0.004
+    model_widths = np.zeros(15)
+    model_widths[[4, 5, 6]] = widths[[6, 13, 26]] + 0.0004
+    assert bench.near_groups(widths, model_widths, [5, 6, 7]) == [
+        list(range(3, 10)), list(range(10, 17)), list(range(23, 30))]
+    # near an end of the sweep, and two transitions close enough to share their steps
+    model_widths[[4, 5, 6]] = widths[[1, 27, 30]]
+    assert bench.near_groups(widths, model_widths, [5, 6, 7]) == [list(range(0, 5)), list(range(24, 33))]
+
+
+def test_the_other_steps_run_in_consecutive_groups():
+    assert bench.runs_of([0, 1, 2, 10, 11, 32]) == [[0, 1, 2], [10, 11], [32]]
+    assert bench.runs_of([]) == []
+
+
+def full_counts(steps, transitions):
+    """Count at each step of a staircase that reaches j + 5 at the given steps (j = 0, 1, 2)."""
+    return np.array([4 + sum(step >= at for at in transitions) for step in steps])
+
+
+@pytest.mark.parametrize("transitions", [(10, 20, 30), (8, 23, 28), (13, 18, 32)])
+def test_transitions_settled_near_the_model_match_the_whole_sweep(transitions):
+    widths = 1.0 + np.arange(33) * 0.004
+    steps = [*range(7, 14), *range(17, 24), *range(27, 33)]
+    found = bench.settled_transitions(widths, steps, full_counts(steps, transitions), [5, 6, 7])
+    whole = bench.transistor_transitions(widths, full_counts(range(33), transitions), [5, 6, 7])
+    assert found == pytest.approx(whole)
+    assert found[6] == pytest.approx((widths[transitions[1] - 1] + widths[transitions[1]]) / 2)
+
+
+def test_a_transition_beyond_the_converted_steps_is_left_open():
+    widths = 1.0 + np.arange(33) * 0.004
+    steps = [*range(7, 14), *range(17, 24), *range(27, 33)]
+    # j = 5 before step 7, j = 6 between the groups, j = 7 past the last converted step
+    for transitions in [(5, 20, 30), (10, 15, 30), (10, 26, 30)]:
+        assert bench.settled_transitions(widths, steps, full_counts(steps, transitions), [5, 6, 7]) is None
+    # counts that fall with width leave it to the whole sweep
+    counts = full_counts(steps, (10, 20, 30))
+    counts[3], counts[4] = counts[4], counts[3] - 1
+    assert bench.settled_transitions(widths, steps, counts, [5, 6, 7]) is None
+
+
+def test_transitions_outside_the_sweep_are_settled_at_its_ends():
+    widths = 1.0 + np.arange(33) * 0.004
+    counts = np.array([5, 5, 5, 5, 6, 6, 6, 6])
+    # j = 5 already at the first step, j = 7 never reached up to the last
+    steps = [*range(0, 4), *range(29, 33)]
+    assert bench.settled_transitions(widths, steps, counts, [5, 7]) == {5: None, 7: None}
+    # j = 6 first read at step 29, whose step below was not converted
+    assert bench.settled_transitions(widths, steps, counts, [5, 6, 7]) is None
+    # without the last step, j = 7 may still lie beyond the converted ones
+    assert bench.settled_transitions(widths, [*range(0, 4), *range(28, 32)], counts, [5, 7]) is None
+
+
+def test_settling_needs_one_count_a_step_in_order():
+    widths = 1.0 + np.arange(33) * 0.004
+    with pytest.raises(bench.BenchError):
+        bench.settled_transitions(widths, [1, 2, 3], np.array([5, 6]), [5])
+    with pytest.raises(bench.BenchError):
+        bench.settled_transitions(widths, [3, 2, 1], np.array([5, 6, 6]), [5])
+    with pytest.raises(bench.BenchError):
+        bench.settled_transitions(widths, [31, 32, 33], np.array([5, 6, 6]), [5])
+
+
 def test_sweep_is_centred_on_the_reference_transitions():
     instance = Instance.from_parameters(load(IDEAL))
     widths, chosen, model_widths, lsb_ps = bench.sweep_widths(instance, 4, search(instance, 1.075)[1], 1.075)
@@ -123,6 +229,63 @@ def test_sweep_is_centred_on_the_reference_transitions():
     assert model_widths[chosen[0] - 1] < 1.075 < model_widths[chosen[-1] - 1]
     # 6.85 mV at 0.184 mV/ps
     assert lsb_ps == pytest.approx(37.23, rel=0.01)
+
+
+def fake_agreement(tmp_path, monkeypatch, offset_steps):
+    """The agreement sweep against transistors whose transitions lie offset_steps sweep steps
+    after the model's: its error, the error that the whole sweep gives, and the widths that
+    each deck the bench asked for converts."""
+    instance = Instance.from_parameters(load(IDEAL))
+    window, t_ref = search(instance, 1.075)
+    widths, chosen, model_widths, lsb_ps = bench.sweep_widths(instance, window, t_ref, 1.075)
+    transistors = model_widths + offset_steps * (widths[1] - widths[0])
+    decks = []
+
+    def count(width):
+        return int(np.sum(transistors <= width))
+
+    def deck(folder, part, converted, *rest):
+        decks.append(list(converted))
+        return len(decks) - 1
+
+    def run(parts):
+        results = []
+        for part in parts:
+            values = {}
+            for i, width in enumerate(decks[part]):
+                values[f"level_mv_{i}"] = [200.0 + i]
+                values.update({f"bit_{i}_{j}": [float(j <= count(width))] for j in range(1, 16)})
+            results.append(values)
+        return results
+
+    monkeypatch.setattr(bench, "sweep_deck", deck)
+    monkeypatch.setattr(bench, "run_decks", run)
+    lines = bench.agreement(tmp_path, instance, window, t_ref, "header.spice", "cells.spice")
+    error = float(next(line for line in lines if line.startswith("transition_error_lsb")).split("=")[1])
+    whole = bench.transistor_transitions(widths, np.array([count(width) for width in widths]), chosen)
+    expected = max(bench.transition_errors(whole, model_widths, chosen, lsb_ps))
+    return error, expected, decks
+
+
+@pytest.mark.parametrize("offset", [0.3, -1.7, 2.4])
+def test_agreement_converts_only_near_the_model_when_the_transitions_lie_there(tmp_path, monkeypatch,
+                                                                               offset):
+    error, expected, decks = fake_agreement(tmp_path, monkeypatch, offset)
+    assert error == pytest.approx(expected, abs=1e-4)
+    assert error < 0.3
+    assert [len(deck) for deck in decks] == [7, 7, 7]
+
+
+@pytest.mark.parametrize("offset", [4.3, -3.7, -20.0])
+def test_agreement_converts_the_whole_sweep_when_a_transition_lies_further_out(tmp_path, monkeypatch,
+                                                                                offset):
+    error, expected, decks = fake_agreement(tmp_path, monkeypatch, offset)
+    assert error == pytest.approx(expected, abs=1e-4)
+    assert error > 0.3
+    converted = sorted(width for deck in decks for width in deck)
+    assert len(converted) == 33 and len(set(converted)) == 33
+    rows = np.loadtxt(tmp_path / "sweep.csv", delimiter=",", skiprows=1)
+    assert len(rows) == 33 and np.all(np.diff(rows[:, 0]) > 0)
 
 
 def test_parameter_file_written_by_the_bench_loads(tmp_path):

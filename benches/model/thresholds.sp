@@ -60,7 +60,10 @@ let input = v(vin)
 set input_level = "$&input"
 destroy all
 
-* Bisection on x(j) = VIN - TAP(j), one decision a step, read just before CLK falls.
+* Bisection on x(j) = VIN - TAP(j), one decision a step. The output latch holds each
+* decision from the CLK rise at 5 ns until CLK falls at 30 ns, so it is read at 12 ns.
+* Each step resets the circuit, because altering the shifts in place starts the operating
+* point from the last transient and moves a threshold by one bisection step now and then.
 * Bounds live in the constant plot, since every transient opens a plot of its own.
 setplot const
 let low = unitvec(15) * -20e-3
@@ -81,7 +84,7 @@ while step < 12
     alterparam s$j = $&shift
   end
   reset
-  tran 20p 29n 0 100p
+  tran 20p 12n 0 100p
   let half = v(vdd)[length(v(vdd)) - 1] / 2
   set decisions = ( )
   foreach j 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
