@@ -36,7 +36,8 @@ xload out_load out vdd 0 sg13g2_buf_1
 set num_threads=1
 save out vdd
 
-* Bisection on vd, one decision per step. The decision is read just before CLK falls.
+* Bisection on vd, one decision per step. The output latch holds the decision from the
+* CLK rise at 5 ns until CLK falls at 30 ns, so it is read at 12 ns.
 set lo = -20e-3
 set hi = 20e-3
 let step = 0
@@ -45,7 +46,7 @@ while step < 11
   set mid = "$&mid"
   alterparam vd = $mid
   reset
-  tran 20p 29n
+  tran 20p 12n
   let vout = v(out)[length(v(out)) - 1]
   let half = v(vdd)[length(v(vdd)) - 1] / 2
   if vout > half
