@@ -149,10 +149,11 @@ foreach read_at 580n 780n
   echo "at $read_at: CODE_REF $&code_ref, CODE_DATA $&code_data, CODE_CLOCK $&code_clock, DONE $&level_done, RANGE_ERR $&level_range, CAL_ERR $&level_cal"
 end
 
-* RSTCAP must rise well after the comparators decide at the CLK rise
+* RSTCAP must rise well after the comparators decide at the CLK rise, timed at the first
+* search step's decision at 300 ns, where comparator 4 has the least overdrive
 let decided = v(xmon.xflash.xcmp4.lo_p) + v(xmon.xflash.xcmp4.lo_n)
-meas tran decision when decided=$&high rise=5
-meas tran reset_start when v(xmon.rstcap)=$&high rise=5
+meas tran decision when decided=$&high rise=1 from=299n
+meas tran reset_start when v(xmon.rstcap)=$&high rise=1 from=299n
 let rstcap_margin_ns = (reset_start - decision) * 1e9
 echo "rstcap_margin_ns = $&rstcap_margin_ns"
 

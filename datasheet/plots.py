@@ -84,8 +84,8 @@ def timing(path):
     axis.set_xticks(np.arange(-1, cycles + 1) * period,
                     [f"{int(value * 50)}" for value in np.arange(-1, cycles + 1)])
     axis.set_xlabel("time from the rising CLK edge that sees GO high (ns); pulses not to scale")
-    axis.text(-1.0, len(rows) - 0.15, "after power-up: RST_N low for 230 ns, first GO seen 250 ns or more "
-              "after the supply starts to rise", fontsize=7, va="bottom")
+    axis.text(-1.0, len(rows) - 0.15, "after power-up: first GO seen 240 ns or more after VDD reaches 1.08 V with IBIAS flowing, "
+              "RST_N low until 20 ns before", fontsize=7, va="bottom")
     axis.set_xlim(-1.0, 7.2)
     axis.set_ylim(-0.3, len(rows))
     for side in ("top", "right", "left"):

@@ -152,3 +152,38 @@ After the model, the flow and the datasheet landed, the specification, the plan,
      - minor
      - PHASE announces the coming pulse at the CLK rise before it, just after the decision, which leaves the selector about 25 ns. The datasheet states the wait after power-up before the first GO.
      - controller bench PHASE cases and mutants; flow's output constraint on PHASE; datasheet timing diagram
+
+Fourth round
+------------
+
+Traces of the whole monitor at ss_hot (VCAP, VIN, VBP, VBPC and the taps through the first conversions) showed R23 and R24, and the changes made for them move SEL off the falling edge for one step and lengthen the power-up wait. Both changes were then reviewed by a reviewer with no part in them, given the specification, the plan and the changes. The reviewer worked the controller's sequences through a random bench against the old controller and reported R25 and R26. No limit changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - A move of 4q into a middle window shifts the whole sub-ladder as one common mode and settles in 44 ns at ss_hot, against the 25 ns from the fall to the decision. The first search step, which follows the move from window 0 to window 4, decided with the taps 9 mV low and read three codes above the reference conversion.
+     - serious
+     - Window 4 for the first search step goes out at the rising edge that announces it, which gives that move 50 ns. The ladder bench now also times the move from window 7 to window 3, and the settling budget stays listed as open.
+     - controller bench timeline probe and two mutants; monitor bench at every corner; ladder bench (settle_move_middle_ns)
+   * - R24
+     - After a 10 ns supply ramp VBPC starts near VDD and comes down with its 5 uA sink, which is mirrored from VBP. It needed some 300 ns at ss_hot, so with the 150 ns wait the first search step converted 22% low and CAL_ERR was raised.
+     - serious
+     - The cascode-bias cap is halved, and the power-up wait is 240 ns from VDD at 1.08 V with IBIAS flowing.
+     - monitor bench at every corner, which holds RST_N low until 230 ns
+   * - R25
+     - With the longer reset the RSTCAP margin, taken at the fifth decision, fell on an idle conversion during reset rather than on a search step, where comparator 4 has the least overdrive.
+     - minor
+     - The margin is timed at the first search step's decision.
+     - monitor bench (rstcap_margin_ns)
+   * - R26
+     - The datasheet counted the wait from the start of the supply ramp and did not mention IBIAS, so a slow ramp would allow GO before VDD is valid.
+     - minor
+     - The wait counts from VDD at 1.08 V with IBIAS flowing, and the datasheet says that only a 10 ns ramp was simulated.
+     - datasheet power-up paragraph
