@@ -16,10 +16,10 @@ A pulse converter turns each START/STOP edge pair into one pulse. The pulse-to-v
 | CAL | in | high with GO: search for the window first; low: reuse the last window |
 | IBIAS | in | 20 uA drawn out of the pin |
 | VREF | in | ladder reference, about 0.5 V |
-| PHASE[1:0] | out | pulse expected in the coming low phase of CLK: 0 none, 1 reference, 2 data, 3 clock |
+| PHASE[1:0] | out | pulse expected in the next low phase of CLK, set at the CLK rise before it: 0 none, 1 reference, 2 data, 3 clock |
 | CODE_REF, CODE_DATA, CODE_CLOCK [6:0] | out | 8k + t, with k the window and t the thermometer count |
 | SKEW[5:0] | out | CODE_CLOCK minus CODE_DATA, two's complement, LSB 37.5 ps |
-| RANGE_ERR | out | a data or clock conversion read t = 0 or 15 |
+| RANGE_ERR | out | a data or clock conversion read t = 0 or 15, or a code below 12 (1.5q) |
 | CAL_ERR | out | the reference's final t lies outside 3 to 12, or the search ended in window 0 |
 | DONE | out | codes and flags valid, held until the next rising edge of GO |
 | VDD, VSS | | 1.08 to 1.32 V |
@@ -28,7 +28,7 @@ START and STOP are the leading and trailing edges of one path's pulse. The SoC's
 
 ## Operation
 
-Everything runs from the 20 MHz CLK, one conversion a clock period. On each falling edge of CLK the controller sets PHASE and the window (SEL) for the coming low phase, and the test wrapper routes the announced path to START and STOP. START comes 2 to 4 ns after CLK falls, and the cap charges from START to STOP. The comparators decide just after CLK rises, RSTCAP then empties the cap while CLK is high, and the controller takes the thermometer code on the next falling edge.
+Everything runs from the 20 MHz CLK, one conversion a clock period. At each rising edge of CLK the controller sets PHASE to the pulse of the low phase that follows, and the test wrapper's selector routes the announced path to START and STOP. PHASE settles within 2 ns of the rise (a constraint of the controller's flow), so the selector has 25 ns before the earliest START. On the falling edge the controller sets the window (SEL), and START comes 2 to 4 ns later. The first search step's window 4 is the exception: it goes out with its announcement at the rising edge, because the move from the last window is the ladder's longest. The cap charges from START to STOP, the comparators decide just after CLK rises, RSTCAP then empties the cap while CLK is high, and the controller takes the thermometer code on the next falling edge.
 
 A measurement starts on a rising edge of GO, that is GO low at one rising CLK edge and high at the next. CAL is sampled at the same edge. With CAL high it takes six conversions:
 
@@ -41,50 +41,59 @@ A measurement starts on a rising edge of GO, that is GO low at one rising CLK ed
 | DATA | 2 (data) | k | CODE_DATA and RANGE_ERR |
 | CLOCK | 3 (clock) | k | CODE_CLOCK, SKEW = CODE_CLOCK - CODE_DATA, RANGE_ERR and DONE |
 
-DONE falls at the first falling edge of the measurement and rises six clock periods (300 ns) later, and the codes, the flags and DONE are then held until the next rising edge of GO. A GO held high starts nothing more.
+PHASE names SEARCH1's reference pulse from the rising edge that sees GO high, and each later pulse from the rising edge at the end of the conversion before it. It returns to 0 at the rising edge before DONE rises. DONE falls at the first falling edge of the measurement and rises six clock periods (300 ns) later, and the codes, the flags and DONE are then held until the next rising edge of GO. A GO held high starts nothing more.
 
 ![Timing of one measurement with CAL high](datasheet_timing.png)
 
-*Timing of one measurement with CAL high, drawn from the controller's sequence. Every pulse is shorter than 1.6 ns and is drawn wider.*
+*Timing of one measurement with CAL high, drawn from the controller's sequence. PHASE moves at the rising edges, half a period ahead of SEL and of its pulse, except that window 4 for the first search step goes out with its announcement. Every pulse is shorter than 1.6 ns and is drawn wider.*
 
 With CAL low the search is skipped, and REF, DATA and CLOCK are converted in the last window, so DONE rises three clock periods (150 ns) after the measurement starts. The reference is still converted, so CODE_REF and CAL_ERR show whether it still lies well inside the reused window. The monitor bench works this way: it measures a 1.00 ns data pulse against a 1.15 ns clock pulse with CAL high (SKEW should read +4), then the reverse with CAL low (-4).
 
+The floor of RANGE_ERR at code 12 (1.5q) is there for a dead data or clock path. The cap then stays at vbuf's offset, close to q, and when the search has ended in window 1 that level can read t = 1 rather than 0. No legal pulse reads below 2q.
+
+After power-up the bias lines must settle before the first conversion. They start near VDD, pulled up through their decoupling caps, and come down with the 20 uA reference and the cascode bias's 5 uA sink, which is mirrored from the reference and so only starts once VBP is near its level. At ss_hot the cascode bias is within 10 mV of its level about 230 ns after the supply starts to rise. The wait is 240 ns from VDD reaching 1.08 V, with IBIAS already flowing, to the rising CLK edge that sees the first GO. The monitor bench runs this sequence at every corner with a 10 ns supply ramp, IBIAS present from the start and RST_N low until 20 ns before that edge. Slower ramps and a later IBIAS have not been simulated. A shorter wait is not supported: with 150 ns the first search step read 4 codes low at ss_hot, and the first measurement raised CAL_ERR.
+
 ## Results
 
-Every figure below comes from the last runs of `make test`. `signoff run signoff/akimbo.toml` ended in SIGNOFF OPEN, and its run folders are given below build/signoff/akimbo/. The run folders record no commit. When this datasheet was generated, `git rev-parse HEAD` gave `5b8558e0d8442185759d4b0b5530f5b3d823d39b`, with no local changes to tracked files. Every one of the 15 inputs that signoff hashed for that run (decks, netlists and the core's GDS) is unchanged in this tree. The corners are those of the specification: tt (tt, 1.2 V, 27 C), ss_hot (ss, 1.08 V, 125 C, wcs passives), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_cold (ff, 1.32 V, -40 C, bcs passives). Where a row holds at several corners, the figure is the worst one, followed by the range over every corner. The source column gives each cell of the row's run as the run's own cell list records it (extracted layout or schematic), because signoff labels a run with any schematic cell as schematic. The kit's buffers at the logic boundaries are left out of that column.
+Every figure below comes from the last runs of `make test`. `signoff run signoff/akimbo.toml` ended in SIGNOFF OPEN, and its run folders are given below build/signoff/akimbo/. The run folders record no commit. When this datasheet was generated, `git rev-parse HEAD` gave `17ed0d9277f3661c01d2efa578667d935fa2544a`, with local changes to tracked files. Every one of the 17 inputs that signoff hashed for that run (decks, netlists and the core's GDS) is unchanged in this tree. The corners are those of the specification: tt (tt, 1.2 V, 27 C), ss_hot (ss, 1.08 V, 125 C, wcs passives), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_cold (ff, 1.32 V, -40 C, bcs passives). Where a row holds at several corners, the figure is the worst one, followed by the range over every corner. The source column gives each cell of the row's run as the run's own cell list records it (extracted layout or schematic), because signoff labels a run with any schematic cell as schematic. The kit's buffers at the logic boundaries are left out of that column.
 
 | Row | Limit | Figure | Where | Status | Source | Run |
 |---|---|---|---|---|---|---|
-| Conversion gain, each segment of 0.4 to 1.6 ns | 0.16 to 0.21 mV/ps | 0.1658 mV/ps (0.1658 to 0.203) | ss_cold | met | core extracted, pulse_conv and comparator schematic | `spec/gain/ss_cold` |
+| Conversion gain, each segment of 0.4 to 1.6 ns | 0.16 to 0.21 mV/ps | 0.1646 mV/ps (0.1646 to 0.2046) | ss_cold | met | core extracted, pulse_conv and comparator schematic | `spec/gain/ss_cold` |
 | 150 ps skew error, typical | 45 ps or less | 0 ps | tt | met | core extracted, pulse_conv and comparator schematic | `spec/monitor/tt` |
-| 150 ps skew error, every corner | 65 ps or less | 37.5 ps (0 to 37.5) | ss_cold | met | core extracted, pulse_conv and comparator schematic | `spec/monitor/ss_cold` |
-| Power of a whole measurement at 20 MHz | 1.2 mW or less | 0.9568 + 0.1265 = 1.083 mW | tt | met | core extracted, pulse_conv and comparator schematic, controller from the flow | `spec/monitor/tt` and `spec/flow/tt` |
-| vbuf phase margin with the flash as load | 60 deg or more | 63.56 deg (63.56 to 71.99) | ff_cold | met | core extracted, comparator schematic | `spec/stability/ff_cold` |
+| 150 ps skew error, every corner | 65 ps or less | 37.5 ps (0 to 37.5) | ss_hot | met | core extracted, pulse_conv and comparator schematic | `spec/monitor/ss_hot` |
+| Power of a whole measurement at 20 MHz | 1.2 mW or less | 1.058 + 0.1282 = 1.187 mW | tt | met | core extracted, pulse_conv and comparator schematic, controller from the flow | `spec/monitor/tt` and `spec/flow/tt` |
+| vbuf phase margin with the flash as load | 60 deg or more | 62.57 deg (62.57 to 68.62) | ff_cold | met | core extracted, comparator schematic | `spec/stability/ff_cold` |
 | Comparator offset sigma, 30 fixed-seed samples | 2 mV or less | 1.076 mV (0.8772 to 1.076) | ff_cold, sigma of 30 samples | met | comparator schematic | `spec/offset/ff_cold_sample_1 to ff_cold_sample_30` |
-| Time noise, estimate from .noise | 5 ps or less | 2.041 ps | ss_hot | met | core extracted, pulse_conv and comparator schematic | `spec/noise/ss_hot` |
-| Time noise, stretch goal | 3 ps or less | 2.041 ps | ss_hot | met (stretch) | core extracted, pulse_conv and comparator schematic | `spec/noise/ss_hot` |
+| Time noise, estimate from .noise | 5 ps or less | 1.915 ps | ss_hot | met | core extracted, pulse_conv and comparator schematic | `spec/noise/ss_hot` |
+| Time noise, stretch goal | 3 ps or less | 1.915 ps | ss_hot | met (stretch) | core extracted, pulse_conv and comparator schematic | `spec/noise/ss_hot` |
 | 150 ps skew error at 3 sigma, 1000 model draws | 2 LSB or less | 2 LSB (1 to 2) | ff_cold sample 1 | met | model, from runs of core extracted, comparator and pulse_conv schematic | `spec/model/ff_cold_sample_1` |
-| Model against transistors, code transitions | 0.5 LSB or less | 1.7 LSB (0.1501 to 1.7) | ss_hot | open, missed | model, from runs of core extracted, comparator and pulse_conv schematic | `spec/model/ss_hot` |
+| Model against transistors, code transitions | 0.5 LSB or less | 0.1514 LSB (0.0501 to 0.1514) | ff_cold | met | model, from runs of core extracted, comparator and pulse_conv schematic | `spec/model/ff_cold` |
 | Controller bench mismatches | 0 | 0 | logic simulation | met | RTL in Verilator | `spec/controller/tt` |
 | Outputs unknown after reset | 0 | 0 | logic simulation | met | RTL in Icarus | `spec/reset/tt` |
 | Controller in the stock flow, routing violations | 0 | 0 | routed layout | met | routed controller, stock OpenROAD flow | `spec/flow/tt` |
-| Controller in the stock flow, worst setup slack | 0 ns or more | 0.669 ns | slow library (1.08 V, 125 C) | met | routed controller, stock OpenROAD flow | `spec/flow/tt` |
-| Controller in the stock flow, worst hold slack | 0 ns or more | 0.132 ns | fast library (1.32 V, -40 C) | met | routed controller, stock OpenROAD flow | `spec/flow/tt` |
+| Controller in the stock flow, worst setup slack | 0 ns or more | 0.987 ns | slow library (1.08 V, 125 C) | met | routed controller, stock OpenROAD flow | `spec/flow/tt` |
+| Controller in the stock flow, worst hold slack | 0 ns or more | 0.144 ns | fast library (1.32 V, -40 C) | met | routed controller, stock OpenROAD flow | `spec/flow/tt` |
+| Largest distance of a comparator's threshold after a 1.6 ns conversion's own input step from its threshold with a steady input, both referred to VIN and the tap at the hold point | 0.1 LSB or less | 0.1919 LSB (0.0934 to 0.1919) | ss_hot | open, missed | core extracted, pulse_conv and comparator schematic | `spec/threshold_shift/ss_hot` |
+| Vbuf's settling to 0.1 LSB after a 1.6 ns pulse at the latest arrival, from the STOP edge, extracted core with the flash as load | 12 ns or less | 15.77 ns (13.89 to 15.77) | ss_hot | open, missed | core extracted, pulse_conv and comparator schematic | `spec/gain/ss_hot` |
+| Flash input of a conversion with no pulse, against one coarse segment, so that a dead path reads below code 12 | 1.3 q or less | 1.045 q (0.8772 to 1.045) | ss_hot | met | core extracted, pulse_conv and comparator schematic | `spec/gain/ss_hot` |
+| Flash input of a 0.4 ns pulse at the latest arrival, against one coarse segment, so that no legal pulse reads below code 16 | 2 q or more | 2.224 q (2.224 to 2.456) | ss_cold | met | core extracted, pulse_conv and comparator schematic | `spec/gain/ss_cold` |
 
-The power row is judged by signoff on the transistors alone. The monitor bench gives 0.9568 mW at tt, averaged over both measurements at 20 MHz from the supply, VREF and the input drivers. The controller runs in d_cosim there, so its own switching is not in that figure. The flow adds 0.1265 mW for the controller: OpenROAD's report_power on the routed controller with its extracted parasitics, at the kit's typical library (1.2 V, 25 C) and the 20 MHz clock, with each thermometer input toggling in a quarter of the cycles. The whole measurement thus takes 1.083 mW, within the specification's 1.2 mW.
+The power row is judged by signoff on the transistors alone. The monitor bench gives 1.058 mW at tt, averaged over both measurements at 20 MHz from the supply, VREF and the input drivers. The controller runs in d_cosim there, so its own switching is not in that figure. The flow adds 0.1282 mW for the controller: OpenROAD's report_power on the routed controller with its extracted parasitics, at the kit's typical library (1.2 V, 25 C) and the 20 MHz clock, with each thermometer input toggling in a quarter of the cycles. The whole measurement thus takes 1.187 mW, within the specification's 1.2 mW.
 
 Open rows, each with its reason from signoff/pending:
 
-- Model against transistors, code transitions: met at tt, ss_cold and ff_cold (0.15 to 0.35 LSB) but not at ss_hot, where the transistors read one code less than the model across the sweep (0.85 LSB, the third transition outside the 33 steps, so 1.7 is printed as its least value); the flash input and the preamps are still settling into the decision there and the model has no term for it; attempts so far made the model follow the circuit more closely (1: tap shift at the decision, 2: front end measured on repeated pulses, 3: thresholds on the ladder's own taps and vbuf's output), each recorded in doc/design_notes.md, and none reached ss_hot; a settling term in the model, or a faster vbuf at ss_hot, still to try.
+- Largest distance of a comparator's threshold after a 1.6 ns conversion's own input step from its threshold with a steady input, both referred to VIN and the tap at the hold point: a comparator's threshold after a 1.6 ns pulse at the latest arrival lies 1.3 mV (0.19 LSB) above its threshold with a steady input at ss_hot, 0.13 LSB at tt, 0.15 LSB at ss_cold and 0.09 LSB at ff_cold (clean-clone run of e24d65d; tt from `signoff sim` once the search had 20 runs), against 0.1 LSB (threshold_shift bench, extracted core); attempt 1 (201c533, vbuf redesign: six tail units, 0.5 um pair, 24 load units, 9 um Miller cap) brought it from 2.05 LSB at ss_hot and 0.84 LSB at tt; the rest is alike on all fifteen comparators and follows the ladder's common-mode tail and the preamps' recovery (doc/design_notes.md).
+- Vbuf's settling to 0.1 LSB after a 1.6 ns pulse at the latest arrival, from the STOP edge, extracted core with the flash as load: vbuf_settle_ns on the extracted core is 15.6 ns at tt, 15.8 at ss_hot, 13.9 at ss_cold and 14.1 at ff_cold (core configuration's gain bench at 0e2f6ff) against the plan's 12 ns; the same deck on the schematic core reads 10.7 ns at ss_hot; after about 9 ns VIN follows the taps' common-mode tail (about 11 ns, held by the chains' channel wiring) through the preamps, so the ladder's settling budget below is the next attempt; attempt 1 is the vbuf redesign (from about 18 ns).
 
 The drawn core (pvc, vbuf and the ladder) is judged on its own by `signoff run signoff/core.toml`, which ended in SIGNOFF PASS. Its folders are below build/signoff/core/.
 
 | Check | Result | Status |
 |---|---|---|
 | DRC | core: no violation | pass |
-| LVS | core: 166 devices and 34 ports match | pass |
-| Area | 57,641 um2 | recorded |
-| Conversion gain, each segment of 0.4 to 1.6 ns (0.16 to 0.21 mV/ps) | 0.1653 mV/ps (0.1653 to 0.2031) at ss_cold, core extracted, pulse_conv and comparator schematic, `spec/gain/ss_cold` | met |
+| LVS | core: 169 devices and 34 ports match | pass |
+| Area | 67,353 um2 | recorded |
+| Conversion gain, each segment of 0.4 to 1.6 ns (0.16 to 0.21 mV/ps) | 0.1645 mV/ps (0.1645 to 0.2045) at ss_cold, core extracted, pulse_conv and comparator schematic, `spec/gain/ss_cold` | met |
 
 ## Plots
 
@@ -94,7 +103,7 @@ The drawn core (pvc, vbuf and the ladder) is judged on its own by `signoff run s
 
 ![Codes against the swept pulse width](datasheet_codes.png)
 
-*Thermometer count against the swept pulse width at the window the reference lands in: the transistors' sweep (spec/model/CORNER/sweep.csv of build/signoff/akimbo, the run of signoff/akimbo.toml) and the model's noise-free staircase from the same run's parameters.json. The largest transition error is 1.7 LSB.*
+*Thermometer count against the swept pulse width at the window the reference lands in: the transistors' sweep (spec/model/CORNER/sweep.csv of build/signoff/akimbo, the run of signoff/akimbo.toml) and the model's noise-free staircase from the same run's parameters.json. The largest transition error is 0.1514 LSB.*
 
 ![Skew error of the model's draws](datasheet_skew_error.png)
 
