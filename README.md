@@ -94,7 +94,7 @@ Other targets:
 
 `signoff` is the project's sign-off tool and must be installed. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each row with its reason. The locked corners and limits are in `signoff/akimbo.limits.toml` (the whole monitor) and `signoff/core.limits.toml` (the drawn core), exact copies of the locked files, and `signoff run` compares them itself.
 
-CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone of commit 17ed0d9 with an empty HOME, on this 8-core machine, it took 45 min 11 s of wall time and 307 CPU-minutes (18,368 s user and 82 s system). During about 10 of those minutes one monitor run at ss_cold shared the machine. signoff/akimbo.toml took about 41 minutes (24 minutes for its rows and 17 for its four planted faults) and signoff/core.toml about 4 minutes. `signoff run signoff/core.toml` ends in SIGNOFF PASS and `signoff run signoff/akimbo.toml` in SIGNOFF OPEN, with the threshold shift and vbuf's settling, the project's own rows, open. The run is over the 40 minutes aimed at and the specification's 30.
+CI (`.ci/run`) installs what it uses and runs `make test`. On a clean clone of commit 17ed0d9 with an empty HOME, on this 8-core machine, it took 45 min 11 s of wall time and 307 CPU-minutes (18,368 s user and 82 s system). During about 10 of those minutes one monitor run at ss_cold shared the machine. signoff/akimbo.toml took about 41 minutes (24 minutes for its rows and 17 for its four planted faults) and signoff/core.toml about 4 minutes. `signoff run signoff/core.toml` ends in SIGNOFF PASS and `signoff run signoff/akimbo.toml` in SIGNOFF OPEN, with the threshold shift and vbuf's settling, the project's own rows, open. A second clean-clone run, of 5ac314b, which differs only in where the monitor times its RSTCAP margin, gave the same figures and verdicts with the machine otherwise idle, but took 55 min 11 s of wall time and 384 CPU-minutes (22,929 s user and 100 s system). The same deck's CPU time has been seen to vary by 40% between runs on this machine, so the two runs bound what to expect. Both are over the 40 minutes aimed at and the specification's 30.
 
 Each bench's share of that run, in CPU-minutes: the model bench 99 (four agreement sweeps and eight seeded samples, from the CPU time each deck prints), the monitor 29, the threshold shift 24, the gain bench 15, the offset bench 9, noise 4, the flow 2, stability 1 and the controller benches under 1, and for the faults 98 in the model bench's sixteen seeded reruns and 14 in the gain bench. The figures other than the model bench's are the summed wall times of single-threaded runs, which stand for their CPU time while at most eight run at once. The agreement sweep now converts only the 0.1 LSB steps within three steps of the model's transitions and falls back to the whole sweep when a transition lies beyond them, which took the model bench from about 22 to 18 minutes of CPU a corner at tt.
 
