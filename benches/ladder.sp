@@ -122,36 +122,27 @@ end
 * The second is the slower one: a middle window sees the highest string impedance, and the
 * whole sub-ladder moves by 4q as one common mode.
 let limit = lsb / 10
-let final = (time ge 990n) * (time le 998n)
-let after_move = (time ge 900n) * (time le 1000n)
-let last = 900n
-let j = 1
-while j < 16
-  let target = mean(v(tap$&j) * final) / mean(final)
-  let late = vecmax((abs(v(tap$&j) - target) gt limit) * after_move * time)
-  if late > last
-    let last = late
+let settle = vector(2)
+let index = 0
+foreach moved 900e-9 1000e-9
+  let final = (time ge $moved + 90n) * (time le $moved + 98n)
+  let after_move = (time ge $moved) * (time le $moved + 100n)
+  let last = $moved
+  let j = 1
+  while j < 16
+    let target = mean(v(tap$&j) * final) / mean(final)
+    let late = vecmax((abs(v(tap$&j) - target) gt limit) * after_move * time)
+    if late > last
+      let last = late
+    end
+    let j = j + 1
   end
-  let j = j + 1
+  let settle[index] = (last - $moved) * 1e9
+  let index = index + 1
 end
-let settle_move_top_ns = (last - 900n) * 1e9
-let final = (time ge 1090n) * (time le 1099n)
-let after_move = (time ge 1000n) * (time le 1100n)
-let last = 1000n
-let j = 1
-while j < 16
-  let target = mean(v(tap$&j) * final) / mean(final)
-  let late = vecmax((abs(v(tap$&j) - target) gt limit) * after_move * time)
-  if late > last
-    let last = late
-  end
-  let j = j + 1
-end
-let settle_move_middle_ns = (last - 1000n) * 1e9
-let settle_move_ns = settle_move_top_ns
-if settle_move_middle_ns > settle_move_ns
-  let settle_move_ns = settle_move_middle_ns
-end
+let settle_move_top_ns = settle[0]
+let settle_move_middle_ns = settle[1]
+let settle_move_ns = vecmax(settle)
 
 * kickback of the clocked flash at k = 3, CLK rising at 1150 ns and falling at 1175 ns
 let quiet = (time ge 1090n) * (time le 1099n)
