@@ -92,6 +92,10 @@ The hold levels of the gain bench move by up to 0.2 mV between step settings wit
 
 **Hold cap's size written twice.** The noise bench took C for kT/C and the source's charge noise from a separate kit cap of the hold cap's size, so every re-centring of the hold cap had to be copied into the bench, and the figure left out the switches, vbuf's input and the extracted wiring. The bench now measures the hold node itself through its 100 MOhm hold resistor (1/H = 1 + jwRC at 1 MHz) and prints hold_cap_ff: 989 fF at tt and 1086 fF at ss_hot on the extracted core. The noise estimate at ss_hot moved from 2.065 to 2.041 ps.
 
+**Shorter decks for the model bench and the offset bench.** The threshold bisection and the offset bench read each decision at 12 ns instead of 29 ns, since the output latch holds it from the CLK rise at 5 ns until CLK falls at 30 ns. The offsets and the fifteen thresholds read the same to the last digit (paired runs at tt and ss_cold). Altering the shift sources in place instead of a reset before each step saved another 10 to 30 s a run, but the operating point then starts from the last transient and one threshold moved by one bisection step at tt, so each step still resets. A 100 ps step in the offset bench moved 8 of 60 offsets by one bisection step, so it keeps 20 ps.
+
+**Conversion history inside a sweep deck.** The agreement sweep now converts only the 0.1 LSB steps within three of the model's transitions. In splitting the sweep differently, the first conversion of a deck read up to 0.43 mV (0.06 LSB) below the same width later in a train, and levels at one width scattered by about 0.25 mV with their place in the deck, so single transitions moved by one step (ss_cold 0.0513 to 0.0500 LSB, tt unchanged at 0.1501). It stays below the sweep's resolution. More priming pulses a deck would remove it.
+
 ## Schematics
 
 **Leaf schematics drawn by topology.** The five leaves were redrawn by hand in xschem, replacing sheets that a script had written as grids of devices joined by labels. Each redrawn leaf netlists to the same circuit as before: the sorted device lines (names, models, sizes, junction areas) and the subcircuit lines are identical, and netgen reports a unique match against the previous netlists.
