@@ -288,7 +288,9 @@ set vdd_x -3.3
 # converter and buffer, bottom row NMOS
 
 set y 0
-set y [channel PC0 $y {VSS NB VBPC N1 N2 VIN CS DUMP CKB CKD DNB DLY RSB NK1 RSTCAP}]
+# N2 is vbuf's high-impedance node: its tracks and riser sit beside VSS or a free track,
+# away from N1, VIN, the bias nets and the clock nets
+set y [channel PC0 $y {N2 VSS N1 NB VBPC free VIN CS DUMP CKB CKD DNB DLY RSB NK1 RSTCAP}]
 set base [expr {$y + 0.6}]
 set x 0
 foreach {name w l nf drain gatenet source} {
@@ -313,7 +315,7 @@ foreach {name w l nf drain gatenet source} {
 }
 tapstrip psc -0.5 [expr {$x - 0.3}] $base PC0 VSS
 set y [expr {$base + 9 + 2.1}]
-set y [channel PC1g $y {NB N1 N2 DUMP OVR CLK CKB DN DNB DLY RSB}]
+set y [channel PC1g $y {N1 NB free N2 free DUMP OVR CLK CKB DN DNB DLY RSB}]
 foreach name [array names gate_of] {
     gate $name PC1g $gate_of($name)
 }
@@ -384,7 +386,7 @@ array unset gate_of
 
 # hold-cap row: steering pair, reset, overload sense, input pair, resistors
 
-set y [channel PC2s $y {VSS VCAP CS OVR N1 N2 NT CKD DN}]
+set y [channel PC2s $y {free N2 VSS VCAP CS OVR N1 NT CKD DN}]
 set base [expr {$y + 0.6}]
 set vcap_x 1.0
 set x 2.0
@@ -435,7 +437,7 @@ for {set i 1} {$i < $pieces} {incr i} {
     bridge xrdly$i xrdly[expr {$i + 1}] [expr {$i % 2 ? "top" : "bottom"}]
 }
 set y [expr {$base + $rz_length + 1.22 + 0.8}]
-set y [channel PC3 $y {VSS VDD VBP VBPC VCAP UPB UP RSTCAP VIN NT NZ DN}]
+set y [channel PC3 $y {VSS VDD VBP VBPC VCAP UPB UP RSTCAP VIN NT DN free NZ}]
 gate xmswc PC3 UPB
 gate xmswd PC3 UP
 gate xmrst PC3 RSTCAP
@@ -465,10 +467,13 @@ set converter_top [expr {$base + 30}]
 # risers of the converter and buffer
 riser VCAP $vcap_x {PC2s PC3}
 foreach {net channels} {
-    NB {PC0 PC1g PC1s}
-    VBPC {PC0 PC1s PC2g PC3}
     N1 {PC0 PC1g PC2s}
+    NB {PC0 PC1g PC1s}
+    free {}
     N2 {PC0 PC1g PC2s}
+    free {}
+    VBPC {PC0 PC1s PC2g PC3}
+    free {}
     VIN {PC0 PC1s PC3}
     CS {PC0 PC1s PC2s}
     DUMP {PC0 PC1g PC1s}
@@ -485,7 +490,10 @@ foreach {net channels} {
     NT {PC1s PC2s PC3}
     UP {PC2g PC3}
 } {
-    riser $net [next_slot] $channels
+    set x [next_slot]
+    if {$net ne "free"} {
+        riser $net $x $channels
+    }
 }
 
 # ladder, above the converter

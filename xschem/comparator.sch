@@ -31,12 +31,12 @@ for matching} -195 640 0 1 0.2 0.2 {}
 T {24 kOhm puts the outputs
 near 0.3 V, 93 um2
 for matching} 195 640 0 0 0.2 0.2 {}
-T {75 fF takes the latch's
-kickback, which cut the
-pair off at fast and hot} -415 650 0 1 0.2 0.2 {}
-T {75 fF takes the latch's
-kickback, which cut the
-pair off at fast and hot} 415 650 0 0 0.2 0.2 {}
+T {38 fF takes the latch's
+kickback; more slows the
+recovery from overdrive} -415 650 0 1 0.2 0.2 {}
+T {38 fF takes the latch's
+kickback; more slows the
+recovery from overdrive} 415 650 0 0 0.2 0.2 {}
 T {drives the tail and
 reset gates} -890 538 0 0 0.2 0.2 {}
 T {drives the tail and
@@ -326,8 +326,8 @@ C {lab_pin.sym} -240 560 0 0 {name=l9 sig_type=std_logic lab=PO_N}
 C {lab_pin.sym} 240 560 0 1 {name=l10 sig_type=std_logic lab=PO_P}
 C {sg13g2_pr/rppd.sym} -180 750 0 1 {name=RL1 w=1e-6 l=92.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 180 750 0 0 {name=RL2 w=1e-6 l=92.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -400 750 0 0 {name=CK1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 400 750 0 0 {name=CK2 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 750 0 0 {name=CK1 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 750 0 0 {name=CK2 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1580 120 0 0 {name=MS0 l=0.2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=2.04p as=2.04p pd=12.68u ps=12.68u}
 C {lab_pin.sym} 1540 120 0 0 {name=l11 sig_type=std_logic lab=CLKB}

@@ -24,7 +24,7 @@ Design failures met while building the monitor, each with its cause and its fix.
 
 **vbuf too slow into the decision.** At ss_hot vbuf took about 18 ns after a 1.6 ns pulse to bring VIN within 0.1 LSB, and the preamps, overdriven the other way while it slewed, had not recovered at the CLK rise. A comparator's threshold after the conversion's own step lay 13.9 mV (2.05 LSB) above its threshold with a steady input at ss_hot and 5.7 mV at tt (threshold_shift bench). A trace of vbuf with the flash as load showed why: the 10 uA first stage and the 150 fF Miller cap set a loop of about 30 MHz at ss_hot, and the 50 uA pull-up never got the output stage out of class A, so VIN rose at about 20 mV/ns and then crept in with a 2.5 ns tail. Six tail units (30 uA), 24 cascoded load units (120 uA), a 9 um Miller cap and a 17 um nulling resistor give about 100 MHz at ss_hot and 62.7 deg of phase margin at ff_cold on the extracted core. The input pair is now 0.5 um long. With the extra tail current a 1 um pair put the tail node 0.14 V from the supply at the top of the range, which compressed the gain there by 5% and lifted vbuf's offset from 66 to 94 mV at ss_hot, so the empty cap read 1.68q. The short pair keeps the offset at about 55 to 60 mV (empty cap 0.88q to 1.05q). A wider pair settled worse. On the schematic with an ideal hold node, VIN settles in 8 to 10.7 ns over the corners, against 16 to 18 ns before. The threshold shift fell to 0.13 LSB at tt and 0.19 LSB at ss_hot (0.1 LSB asked), and the model's agreement sweep at ss_hot to 0.05 LSB (`signoff sim` at 201c533).
 
-**vbuf's settling on the extracted core.** The gain bench prints vbuf_settle_ns from the STOP edge of the 1.6 ns pulse at the latest arrival to the last time VIN lies more than 0.1 LSB from its hold level. On the extracted core it reads 14 to 16 ns, against 10.7 ns for the same deck on the schematic core at ss_hot. vbuf itself is within a few mV about 9 ns after the pulse. The rest is the ladder. While VIN rises the preamps pull every tap up by 12 to 15 mV, and the taps come back with the string's common-mode tail of about 11 ns, held by the chains' channel wiring. VIN follows part of that through the preamps' input capacitance and wanders by about 2 mV 13 ns after the pulse. The taps move with it, so the comparators see less of it than VIN alone shows, but the 12 ns budget is missed and listed as open with the ladder's own settling.
+**vbuf's settling on the extracted core.** The gain bench prints vbuf_settle_ns from the STOP edge of the 1.6 ns pulse at the latest arrival to the last time VIN lies more than 0.1 LSB from its hold level. On the extracted core it reads 14 to 16 ns, against 10.7 ns for the same deck on the schematic core at ss_hot. vbuf itself is within a few mV about 9 ns after the pulse. The rest is the ladder. While VIN rises the preamps pull every tap up by 12 to 15 mV, and the taps come back with the string's common-mode tail of about 11 ns, held by the chains' channel wiring. VIN follows part of that through the preamps' input capacitance and wanders by about 2 mV 13 ns after the pulse. The taps move with it, so the comparators see less of it than VIN alone shows, but the 12 ns budget is missed and listed as open with the ladder's own settling. That account was wrong about the cause. With the flash replaced by plain 60 fF caps on every input, so that no tap can pull VIN, the same extracted deck still settled in 15.7 ns at ss_hot, and the difference from the schematic lay in the coupling of vbuf's own node N2 (see Layout).
 
 **Memory between conversions doubled with the stronger vbuf.** With 24 load units on VBP, VIN's swing coupled into VBP through their gate-drain capacitance, and VBP, which also biases the charging source, had not recovered at the next pulse. A 1.0 ns conversion after a 1.0 ns one read 1.5 mV above one after a 0.7 ns one (0.73 mV before) on the schematic at ss_hot, and in the whole monitor the first search step, which follows idle conversions, read 2 LSB below the reference conversion, so CAL_ERR was raised with t_ref = 13. A 48u/0.4u cascode between the load units and VIN, biased from VBPC like the charging source's own cascode, brings the memory back to 0.72 mV on the schematic and the overload error at ss_hot from 3.2 to 2.5 mV on the extracted core.
 
@@ -51,6 +51,8 @@ Design failures met while building the monitor, each with its cause and its fix.
 **Offset sigma of 2.73 mV at the fast-hot-low crossing.** At fast MOS, 125 C and 1.08 V, the preamp's input pair has 0.12 V across it at the 60 mV common mode and needs about 0.16 V, and gm/Id falls from 22.7 to 17.5, so the preamp gain drops from 5.75 to 3.5. Worse, when the latch fires its tail swings from 0.4 to 1.1 V and lifts both preamp outputs by about 0.2 V through the latch pair's gate capacitance, which cuts the input pair off while the latch decides. Split by device group at that crossing, the input pair gave 1.47 mV, the loads 0.21 mV and the latch 1.97 mV. A 7x7 um cap_cmim (about 75 fF) on each preamp output holds the outputs still through the decision, and the mean offset goes to about zero. The kit's 2 nm length mismatch weighs 3.5 times more on the 0.21 um pair at fast and hot than at tt, so the pair is now 32u/0.28u, the latch pair 16u/0.45u and the PMOS cross pair 6u/0.3u. The sigma is now 0.88 to 1.08 mV at the locked corners and 0.90 to 1.72 mV at the crossings, worst at ff_wcs_hot, above the 1.5 mV aim. The decision at ss_cold takes 1.63 to 1.76 ns, the noise estimate fell from 2.65 to 2.11 ps, and vbuf's phase margin rose slightly. A 40u/0.28u pair gained only 0.02 to 0.05 mV for 25% more load on vbuf and was not kept.
 
 **Offset figures move with the netlist's order.** The same comparator gave 1.03 to 1.11 mV before its schematic was redrawn and 1.03 to 1.44 mV after, and 1.41 or 1.60 mV at ff_hot_low with its two new caps written at two places in the netlist. The fixed seeds land on other devices when the order changes, so a 30-sample sigma scatters by about 13%.
+
+**Threshold shifted by the preamp's own recovery.** With 75 fF caps on its outputs the preamp's output pole was 24 kOhm against about 165 fF, some 4.3 ns at ss_hot. Before the pulse VIN sits at the reset level, far below the window's taps, so every preamp sits about 0.8 V into overdrive, and VIN crosses the middle taps only some 6 ns after STOP. A trace of comparator 8 in the threshold_shift deck at ss_hot (extracted core) showed its preamp output still rising at 4 mV/ns at the hold point, 12 mV short of its level with a steady input, while VIN minus its tap had stopped moving. That was the 1.2 mV (0.19 LSB) shift, alike on all fifteen comparators. Smaller caps speed the recovery but let more of the latch's kickback through, which pushes the shift the other way (-1.2 mV with no caps, -0.6 mV with 3 um caps at ss_hot). The caps are now 5 um square (about 38 fF), and the shift is 0.02 to 0.05 LSB at the four locked corners (threshold_shift bench, `signoff sim` of each corner). The offset sigma stays at 0.87 to 1.07 mV at the locked corners, and at the crossings it rises to 1.94 mV at ff_wcs_hot (1.72 before) and 1.54 mV at ff_hot_low (1.41 before), inside the 2 mV row. The noise estimate rises from 1.92 to 2.07 ps at ss_hot.
 
 ## Ladder
 
@@ -115,6 +117,8 @@ The hold levels of the gain bench move by up to 0.2 mV between step settings wit
 **Hold cap re-centred.** Extraction adds 32.4 fF of wiring on VCAP. Centred at 0.184 mV/ps at tt (hold cap 25.17 um square), the extracted core read 0.1620 mV/ps at ss_cold, 1.2% above the row, and 0.2025 mV/ps at ff_cold, because the segment gains scatter by up to 1% with the integration's own step choices (0.25 mV on a hold level). A 25.05 um hold cap moved ss_cold to 0.1642 and ff_cold to 0.2040. The comparator's later output caps cut the kickback into the flash input and raised the gain by another 1%, to 0.1868 to 0.1890 mV/ps at tt, with ss_cold at 0.1658 (3.6% inside the row) and ff_cold at 0.2030 (3.3% inside), from `signoff sim signoff/akimbo.toml gain` on the extracted core.
 
 **RSTCAP delay doubled by wiring.** The delay chain's small inverters (0.3 to 1 um) drive nets that run along the channel tracks. In the first placement those nets carried 100 to 156 fF, and RSTCAP came so late that the gain bench's delay measure found no edge. With the clock logic placed first in its rows they carry 44 to 56 fF, and the extracted delay is 11.2 ns at tt, 15.4 to 16.0 ns at the slow corners and 8.4 ns at ff_cold (5.3 ns at tt on the schematic). The reset window at ss_cold is then about 9 ns, and the conversion after a lost STOP still comes within 1.05 mV of a clean one at every corner (overload_error_mv). Local wiring of the delay chain would bring the delay back towards the schematic's.
+
+**vbuf's high-impedance node beside N1 and VIN.** The extracted core settled VIN some 5 ns later than the schematic core. Removing parasitic caps group by group from the extracted netlist of the gain deck at ss_hot put it on vbuf's first-stage output N2: with all caps on N2 removed vbuf_settle_ns fell from 15.8 to 11.8 ns, with the caps between the vbuf and converter nets removed only to 14.8 ns. N2's tracks ran beside N1 in three channels and beside VIN in one, and its riser sat between theirs, which gave 22 fF to N1, 13 fF to VIN (across the nulling resistor), 7 fF to the tail node and 5 fF from the delay chain's node DN to NZ. N2 now runs beside VSS or a free track in every channel, its riser has free slots on both sides, and NZ's track is away from DN. N2 keeps 1.7 fF to N1 and 1 fF to VIN. vbuf_settle_ns on the extracted core is now 12.2 ns at tt, 13.6 at ss_hot, 12.3 at ss_cold and 13.8 at ff_cold, against 15.4, 15.8, 13.9 and 14.0 before (gain bench, `signoff sim` of each corner). The same deck with all of vbuf's own parasitic caps removed reads 11.3 ns at ss_hot, so most of what is left is vbuf itself.
 
 ## Model
 
