@@ -32,6 +32,8 @@ Design failures met while building the monitor, each with its cause and its fix.
 
 **vbuf's gain error at the top of the range.** With six tail units the tail node sits about 0.2 V below the supply at a 0.29 V hold level at ss_hot, and vbuf's open-loop gain there falls to 25 (stability bench, which now prints gain_error_pct). The closed-loop error is 3.85% there and 0.50% at tt, against the plan's 0.5%. It is deterministic and sits inside the measured segment gains, which spread from 0.170 to 0.185 mV/ps at ss_hot, and inside the model's front end. It is listed as open.
 
+**No compensation brings vbuf under 12 ns at every corner.** After the N2 reroute (see Layout) vbuf_settle_ns reads 12.2 to 13.8 ns on the extracted core. A trace at ff_cold shows a 21% overshoot and then a ring at about 250 MHz that loses only about half of each swing a half period, and ss_hot shows a slower second lobe of 2.8 mV about 12 ns after STOP. The nulling resistor (about 10 kOhm) and the 140 fF or so on N2 put a pole near 110 MHz, close to the output pole, which fits the ring. Sweeping the Miller cap from 9 to 11 um and the resistor from 14 to 19 um in the extracted gain deck moved the corners against each other: a 10 um cap gave 11.5, 12.25, 13.3 and 12.2 ns at tt, ss_hot, ss_cold and ff_cold, a 10.5 um cap 11.7, 11.3, 13.5 and 12.1 ns, and a shorter resistor helped ff_cold and hurt ss_hot. The measure is the last time VIN leaves a 0.68 mV band, so one ring peak more or less moves it by 2 ns. The 9 um cap stays, and the budget is listed as open. A nulling device that tracks the output stage's gm, or a smaller output device gate on N2, is the next step.
+
 **First search step low at ss_hot.** In the whole monitor at ss_hot the first search step read code 33 where the reference conversion read 37, so the search ended in window 3, REF read t = 13 and CAL_ERR was raised in the first measurement. A trace of VCAP, VIN, VBP, VBPC and the taps through the first conversions (monitor deck at a820874, extracted core) showed VCAP 22% low in the first step, 0.143 V against 0.182 V for the same 1.075 ns pulse in REF. The cascode bias VBPC was still at 0.36 V against its 0.14 V, so the charging source had too little headroom. The 10 ns supply ramp pulls VBP and VBPC up to about 0.95 V through their decoupling caps and the gates on them. VBP then comes down with the 20 uA reference and VBPC with its 5 uA sink, which gives about 4 mV/ns into the 1 pF or so on VBPC once vbuf's cascode gate had joined it. VBPC needed some 300 ns. The cascode-bias cap is now 14 um square instead of 20 um, half the area, and the monitor bench holds reset until 230 ns and sees the first GO at 250 ns, which the datasheet gives as the power-up wait. In the same deck with the smaller cap VBPC is still 50 mV high 200 ns after the ramp starts and within 10 mV of its level at about 230 ns, some 50 ns before the first pulse. Its 5 uA sink is mirrored from VBP, so VBPC hardly moves until VBP has come down. With the new timing the search ends in window 4 with t = 4 at ss_hot and in window 3 with t = 10 at ss_cold, CAL_ERR is low in both measurements, and SKEW reads +3 and -3 (`signoff sim` of the monitor at both corners). The gain rows are unchanged (core configuration, 0.1645 to 0.2045 mV/ps). At ss_hot the first step still read code 39 against the reference's 36, which was the ladder's move from window 0 to 4 (see Ladder).
 
 **The flash's preamp tails kick VBP.** The same trace shows the reference conversion of the second measurement, which follows an empty conversion, 2.9 mV (0.4 LSB) below the first measurement's reference at ss_hot. VBP sat 1.8 mV higher at its pulse. Each VIN step moves the fifteen preamp tail nodes, and their 75 tail units couple that into VBP, which also biases the charging source and recovers through the 20 uA diode in some 30 ns. With the flash's VBP on an ideal source the difference fell to 1.4 mV, and a 30 kOhm series resistor to the flash made the power-up far slower. SKEW takes data and clock from conversions that each follow a converted pulse, so the skew rows keep it, but the reference code can move by one between a search and a reused window. The case is listed as open.
