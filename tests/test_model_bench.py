@@ -1,6 +1,7 @@
 """The model bench's own measurement code: log reading, the sweep and its transitions."""
 
 import json
+import subprocess
 import sys
 from pathlib import Path
 
@@ -108,6 +109,70 @@ def test_run_deck_reports_its_cpu_and_fails_on_an_error(tmp_path, monkeypatch, c
     deck.write_text("* bad\n")
     with pytest.raises(bench.BenchError, match="exited with 1"):
         bench.run_deck(deck)
+
+
+
+# threshold search, run by ngspice on ideal comparators in place of the flash
+
+TAPS = range(1, 16)
+
+
+def ideal_thresholds(tmp_path, thresholds_mv, balances_mv, gain=6.0):
+    """The thresholds deck's search on comparators that flip exactly at the given x, with
+    preamps balanced at other x, and what it printed."""
+    source = (ROOT / "benches" / "model" / "thresholds.sp").read_text()
+    ports = " ".join(f"ftap{j}" for j in TAPS) + " " + " ".join(f"t{j}" for j in TAPS)
+    lines = ["* ideal flash", ".param vdd=1.2", "vdd vdd 0 {vdd}", "vin vin 0 0.25"]
+    for j in TAPS:
+        lines += [f"vtap{j} ltap{j} 0 {0.25 + (j - 8) * 5e-3}", f"vshift{j} ftap{j} ltap{j} dc 0"]
+    lines += [".subckt comparator inp inm out vdd balance=0 threshold=0",
+              f"bpo po_p 0 v = {gain} * (v(inp) - v(inm) - balance)", "rpo po_n 0 1k",
+              "bout out 0 v = (v(inp) - v(inm) > threshold) ? v(vdd) : 0", ".ends",
+              f".subckt flash vin {ports} vdd"]
+    lines += [f"xcmp{j} vin ftap{j} t{j} vdd comparator balance={balance * 1e-3} threshold={threshold * 1e-3}"
+              for j, threshold, balance in zip(TAPS, thresholds_mv, balances_mv)]
+    lines += [".ends", f"xflash vin {ports} vdd flash", ""]
+    deck = tmp_path / "ideal.sp"
+    deck.write_text("\n".join(lines) + source[source.index(".control"):])
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    log = tmp_path / "ideal.log"
+    log.write_text(done.stdout + done.stderr)
+    bench.check_log("thresholds", log.read_text())
+    return bench.read_values(log)
+
+
+# a latch offset of 0.4 mV, one of 2 mV past the first bracket, and thresholds far out on either side
+THRESHOLDS_MV = [0.7312, -1.234, 0.0, 2.9, -3.3, 12.345, -19.0, 0.5, 1.0, -1.0, 4.99, 0.001, -0.2, 0.3, 0.4]
+BALANCES_MV = [0.3312, -1.234, 0.0, 0.4, -3.3, 0.0, 0.0, 0.5, 1.0, -1.0, 0.0, 0.001, -0.2, 0.3, 0.4]
+
+
+def test_the_threshold_search_finds_each_threshold_to_its_resolution(tmp_path):
+    values = ideal_thresholds(tmp_path, THRESHOLDS_MV, BALANCES_MV)
+    found = bench.comparators(values)["offsets_mv"]
+    assert found == pytest.approx(THRESHOLDS_MV, abs=5e-3)
+    assert bench.need(values, "threshold_runs", "thresholds") <= 21
+
+
+def test_the_threshold_search_keeps_each_comparator_its_own_in_either_order(tmp_path):
+    values = ideal_thresholds(tmp_path, THRESHOLDS_MV[::-1], BALANCES_MV[::-1])
+    assert bench.comparators(values)["offsets_mv"] == pytest.approx(THRESHOLDS_MV[::-1], abs=5e-3)
+
+
+def test_comparators_balanced_at_their_thresholds_need_nine_runs(tmp_path):
+    values = ideal_thresholds(tmp_path, THRESHOLDS_MV[:5] * 3, THRESHOLDS_MV[:5] * 3)
+    assert bench.need(values, "threshold_runs", "thresholds") == 9
+
+
+def test_a_threshold_beyond_the_range_ends_at_its_edge_and_fails(tmp_path):
+    values = ideal_thresholds(tmp_path, [21.0] + THRESHOLDS_MV[1:], [0.0] + BALANCES_MV[1:])
+    with pytest.raises(bench.BenchError, match=r"\[1\]"):
+        bench.comparators(values)
+
+
+def test_a_preamp_that_falls_with_its_input_fails_the_search(tmp_path):
+    with pytest.raises(bench.BenchError, match="ngspice reported"):
+        ideal_thresholds(tmp_path, THRESHOLDS_MV, BALANCES_MV, gain=-6.0)
+    assert "error: a preamp's output does not rise with its input" in (tmp_path / "ideal.log").read_text()
 
 
 # sweep
