@@ -160,7 +160,10 @@ def block_runs(folder, header, netlist):
                "ladder": DECKS / "ladder.sp", "thresholds": DECKS / "thresholds.sp"}
     # The noise bench's own conversion-gain transient is left out here, and so is its circuit,
     # which shares only ideal sources with the rest and so only costs time in every analysis.
-    replace = {"noise": {".csparam conversion_gain=1": ".csparam conversion_gain=0"}}
+    # Each of its six analyses solves the operating point again, and direct iteration never
+    # converges there before gmin stepping does, so it is skipped. The noise figures came out
+    # the same at tt and ss_hot.
+    replace = {"noise": {".csparam conversion_gain=1": ".csparam conversion_gain=0\n.option noopiter"}}
     drop = {"noise": [NOISE_CONVERSION]}
     decks = {name: write_deck(folder, name, source, header, netlist, replace.get(name), drop.get(name, ()))
              for name, source in sources.items()}

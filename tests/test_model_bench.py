@@ -92,6 +92,19 @@ def test_the_model_bench_drops_the_noise_benchs_conversion_circuit(tmp_path, mon
     assert "xflash VIN" in text and "xsource" in text and "rthermal" in text
 
 
+def test_the_model_bench_runs_the_noise_deck_without_its_conversion_gain_and_direct_iteration(tmp_path,
+                                                                                              monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    decks = []
+    monkeypatch.setattr(bench, "run_decks", lambda paths: decks.extend(paths) or [{}] * len(paths))
+    with pytest.raises(bench.BenchError):
+        bench.block_runs(tmp_path, "header.spice", "cells.spice")
+    lines = (tmp_path / "noise.sp").read_text().splitlines()
+    assert ".csparam conversion_gain=0" in lines and ".option noopiter" in lines
+    assert ".csparam conversion_gain=1" not in lines
+    assert not any("noopiter" in (tmp_path / f"{name}.sp").read_text() for name in ("frontend", "thresholds"))
+
+
 def test_run_deck_reports_its_cpu_and_fails_on_an_error(tmp_path, monkeypatch, capsys):
     tools = tmp_path / "bin"
     tools.mkdir()
