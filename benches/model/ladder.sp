@@ -27,9 +27,23 @@ xcore 0 vdd 0 rstcap vcap vbuf_out vbp vbpc vref sel0 sel1 sel2 sel3 sel4 sel5 s
 
 .control
 set num_threads=1
+
+* supply level for the select sources
+op
+let level = v(vdd)
+set vdd_level = "$&level"
+destroy all
+
+* Each window's select sources are altered in place, with no reset, which gave the same
+* taps and leaves out a reading of the circuit for each window.
 foreach k 0 1 2 3 4 5 6 7
-  alterparam window = $k
-  reset
+  foreach w 0 1 2 3 4 5 6 7
+    if $w eq $k
+      alter vsel$w dc = $vdd_level
+    else
+      alter vsel$w dc = 0
+    end
+  end
   op
   foreach j 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let tap_mv = v(tap$j) * 1e3
