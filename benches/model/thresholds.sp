@@ -136,6 +136,8 @@ while open > 0.5
     let shift = input - rest_taps[index] - middle[index]
     alter vshift$j dc = $&shift
   end
+  * Steps of up to 200 ps, as in the front-end deck. Against 100 ps they moved every
+  * threshold by about -0.09 mV at tt and by under 1 uV at ss_hot.
   tran 20p 12n 0 200p
   let half = v(vdd)[length(v(vdd)) - 1] / 2
   set decisions = ( )
