@@ -151,3 +151,11 @@ The hold levels of the gain bench move by up to 0.2 mV between step settings wit
 **Smaller tap caps lengthen the kickback settling at the locked corners.** The ladder bench under mismatch (five seeds a corner at 1d7ffb6) shows what halving the tap caps cost. A window move now settles in 17.8 to 18.0 ns at tt, 15.6 to 15.7 ns at ff_cold and 20.2 to 20.5 ns at ss_hot and ss_cold, against 22.5 to 22.7 ns before at ss_cold and ff_cold, but the settling after the flash's kickback grew from 10.7 to 13.4 ns to 17.4 to 17.6 ns at tt and 18.5 to 18.7 ns at ff_cold, against the plan's 15 ns. The kick's peak grew to 25 mV at tt and 41 mV at ff_cold. The caps trade one budget against the other, so neither settling budget is met at every corner with either size. The monitor's codes stay right at every locked corner, and the agreement sweep and the model's tap shift include the kick as it is. A string of lower resistance, or shorter wiring on the chains, would shorten both and is the next thing to try.
 
 **Where the ss_hot lag sits.** A trace run of the model bench's front-end deck at ss_hot (extracted core, from the clean-clone run of 5b8558e, second 0.8 ns conversion at window 2, printing VCAP, VIN, RSTCAP, CLK and TAP8) shows that in that conversion VIN itself is settled at the decision. RSTCAP clears VCAP to about -5 mV and VIN falls to about 53 mV; after the pulse VCAP sits at 131 mV within 0.7 ns and creeps to 133.6 mV, while vbuf slews VIN from about 97 mV to 203.3 mV over the next 18 ns (about 9 mV/ns in its middle). VIN then reads 203.80 mV at the hold point and 203.83 mV at the CLK rise, so the hold level the model takes is the level at the decision. TAP8 is pulled from about 161.7 to 167.8 mV during the slew and is back to 166.4 mV at the CLK rise, 0.14 mV from its value at the hold point. The lag is therefore in the preamps, so the earlier reading above that the flash input was still rising into the decision held for the last 5 ns but not for the last 0.5 ns: they spend most of the 22 ns before the decision overdriven by tens of mV the other way while vbuf slews, and the thresholds measured with a steady input never see that recovery. The next attempt on the row measures the thresholds with the conversion's own input history, VCAP stepped from the reset level 22 ns ahead of the CLK rise, and refers each offset to VIN and the tap at the hold point so that the taps' shift is counted once. It was not built or run in this session.
+
+**Latches metastable at every operating point.** Every operating point leaves the flash's output latches at their metastable midpoint (about 0.59 V at tt), and they settle only in the transient. Moving the threshold deck's first CLK edge from 5 to 1 ns moved thresholds by up to 0.1 mV, so the decision's numerical floor is about 0.1 mV, well above the search's 10 uV width.
+
+**Front end needs one reset cycle.** Starting the first pulse pair right after the operating point read the 0.4 ns level 0.25 mV high. One reset cycle ahead of it is enough (two moved the levels by 0.02 mV).
+
+**Direct iteration kept on the noise bench.** Skipping direct iteration in the operating points moved the noise bench's own gain_mv_per_ps at ss_hot by 0.15%, through a different operating point in its conversion-gain run, so only the model's noise deck skips it. Its noise figures were identical at tt and ss_hot.
+
+**Agreement figure in sweep steps.** The agreement sweep is centred on the model's middle transition, so that transition's error is always an odd multiple of 0.05 LSB. At tt the transistors' transition sat 0.93 steps below the model's, and when the front end and threshold decks went to 200 ps steps the model's transitions moved by 0.35 ps (0.01 LSB), which crossed into the next step: transition_error_lsb at tt went from 0.05 to 0.15 LSB against the 0.5 LSB row, and at ss_hot from 0.0515 to 0.05. The 200 ps steps cut the model bench's CPU by about a third.
