@@ -86,11 +86,27 @@ FORCE:
 pytest:
 	python3 -m pytest -q tests
 
+# Every configuration runs at once, because the core's short run fits beside the monitor's
+# long one. Each log is printed whole when all have ended, and any exit but 0 fails.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	@mkdir -p build/logs
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  rm -f build/logs/signoff_$$name.rc; \
+	  ( signoff run $$config >build/logs/signoff_$$name.log 2>&1; echo $$? >build/logs/signoff_$$name.rc ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  cat build/logs/signoff_$$name.log; \
+	  rc=$$(cat build/logs/signoff_$$name.rc 2>/dev/null || echo none); \
+	  [ "$$rc" = 0 ] || { echo "signoff run $$config exited with $$rc"; status=1; }; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"
