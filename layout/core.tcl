@@ -531,11 +531,11 @@ for {set k 0} {$k < 8} {incr k} {
     gate xmnd$k LC2g off$k
 }
 
-# one row of window switches, each an NMOS beside its PMOS, from the sub-ladder's end hub
-# to the chain node of window k, then the gates' channel above the row
+# one row of window switches, each an NMOS from the sub-ladder's end hub to the chain
+# node of window k, then the gates' channel above the row
 proc switch_row {switches gates hub nodes fingers y} {
-    global ons offs
-    set y [channel $switches $y [concat {VSS VDD} $hub [lsearch -all -inline -not -exact $nodes VSS]]]
+    global ons
+    set y [channel $switches $y [concat VSS $hub [lsearch -all -inline -not -exact $nodes VSS]]]
     set base [expr {$y + 0.6}]
     set x 0
     for {set k 0} {$k < 8} {incr k} {
@@ -545,25 +545,18 @@ proc switch_row {switches gates hub nodes fingers y} {
         sd xmn$hub$k $switches $node $hub
         tapstrip psc [expr {$left - 0.3}] [expr {$x - 0.3}] $base $switches VSS
         set x [expr {$x + 1.9}]
-        set left $x
-        set x [expr {[mos xmp$hub$k pmos 10 0.13 2 $x $base] + 0.6}]
-        sd xmp$hub$k $switches $node $hub
-        tapstrip nsc [expr {$left - 0.3}] [expr {$x - 0.3}] $base $switches VDD
-        well [expr {$left - 0.3}] [expr {$x - 0.3}] $base [expr {10 + 1.9}]
-        set x [expr {$x + 1.9}]
     }
     set y [expr {$base + 10 + 2.1}]
-    set y [channel $gates $y [concat $ons $offs]]
+    set y [channel $gates $y $ons]
     for {set k 0} {$k < 8} {incr k} {
         gate xmn$hub$k $gates on$k
-        gate xmp$hub$k $gates off$k
     }
     return $y
 }
 
 # switches from the sub-ladder's bottom SB to the lower chain, and from its top ST to the upper chain
-set y [switch_row LC2s LC3g SB {VSS B1 B2 B3 B4 B5 B6 B7} {16 16 16 16 16 16 24 24} $y]
-set y [switch_row LC3s LC4g ST {T0 T1 T2 T3 T4 T5 T6 VREF} {16 16 16 16 16 16 32 64} $y]
+set y [switch_row LC2s LC3g SB {VSS B1 B2 B3 B4 B5 B6 B7} {18 18 18 18 18 18 18 26} $y]
+set y [switch_row LC3s LC4g ST {T0 T1 T2 T3 T4 T5 T6 VREF} {12 12 12 12 14 16 26 42} $y]
 
 # resistor row: chains and sub-ladder interleaved, B(k) T(k) S(2k-1) S(2k),
 # each piece's ends alternating top and bottom so every node sits in one channel
@@ -626,7 +619,7 @@ for {set j 1} {$j <= 15} {incr j} {
 # risers of the ladder
 for {set k 0} {$k < 8} {incr k} {
     riser on$k [next_slot] {LC1 LC3g LC4g}
-    riser off$k [next_slot] {LC1 LC2g LC3g LC4g}
+    riser off$k [next_slot] {LC1 LC2g}
 }
 riser SB [next_slot] {LC2s LC4s}
 riser ST [next_slot] {LC3s LC4s}
@@ -649,7 +642,7 @@ foreach j {2 4 6 8 10 12 14} {
 
 # supplies
 riser VSS $vss_x {PC0 PC2s PC3 LC1 LC2s LC3s LC4s LC5} 1.2
-riser VDD $vdd_x {PC1s PC2g PC3 LC1 LC2s LC3s} 1.2
+riser VDD $vdd_x {PC1s PC2g PC3 LC1} 1.2
 
 draw_tracks
 

@@ -133,89 +133,49 @@ T {w = 1u, 1/8 of the RS width,
 so contact and sheet parts
 keep 8:1 at every corner} -130 3360 0 1 0.2 0.2 {}
 T {widest at VREF, where
-the NMOS has the
-least overdrive} 210 408 0 0 0.2 0.2 {}
-T {wider near and above
-0.4 V, where the NMOS
-loses overdrive} 210 608 0 0 0.2 0.2 {}
-T {R_on under 25 Ohm up
-to 0.38 V at ss_cold} 210 808 0 0 0.2 0.2 {}
-T {R_on under 25 Ohm up
-to 0.38 V at ss_cold} 210 1008 0 0 0.2 0.2 {}
-T {R_on under 25 Ohm up
-to 0.38 V at ss_cold} 210 1208 0 0 0.2 0.2 {}
-T {R_on under 25 Ohm up
-to 0.38 V at ss_cold} 210 1408 0 0 0.2 0.2 {}
-T {R_on under 25 Ohm up
-to 0.38 V at ss_cold} 210 1608 0 0 0.2 0.2 {}
-T {R_on under 25 Ohm up
-to 0.38 V at ss_cold} 210 1808 0 0 0.2 0.2 {}
-T {wider near and above
-0.4 V, where the NMOS
-loses overdrive} 210 2108 0 0 0.2 0.2 {}
-T {wider near and above
-0.4 V, where the NMOS
-loses overdrive} 210 2308 0 0 0.2 0.2 {}
-T {R_on under 25 Ohm up
-to 0.38 V at ss_cold} 210 2508 0 0 0.2 0.2 {}
-T {R_on under 25 Ohm up
-to 0.38 V at ss_cold} 210 2708 0 0 0.2 0.2 {}
-T {R_on under 25 Ohm up
-to 0.38 V at ss_cold} 210 2908 0 0 0.2 0.2 {}
-T {R_on under 25 Ohm up
-to 0.38 V at ss_cold} 210 3108 0 0 0.2 0.2 {}
-T {R_on under 25 Ohm up
-to 0.38 V at ss_cold} 210 3308 0 0 0.2 0.2 {}
-T {R_on under 25 Ohm up
-to 0.38 V at ss_cold} 210 3508 0 0 0.2 0.2 {}
-T {completes the gate,
-the NMOS carries the
-current below 0.5 V} 530 408 0 1 0.2 0.2 {}
-T {completes the gate,
-the NMOS carries the
-current below 0.5 V} 530 608 0 1 0.2 0.2 {}
-T {completes the gate,
-the NMOS carries the
-current below 0.5 V} 530 808 0 1 0.2 0.2 {}
-T {completes the gate,
-the NMOS carries the
-current below 0.5 V} 530 1008 0 1 0.2 0.2 {}
-T {completes the gate,
-the NMOS carries the
-current below 0.5 V} 530 1208 0 1 0.2 0.2 {}
-T {completes the gate,
-the NMOS carries the
-current below 0.5 V} 530 1408 0 1 0.2 0.2 {}
-T {completes the gate,
-the NMOS carries the
-current below 0.5 V} 530 1608 0 1 0.2 0.2 {}
-T {completes the gate,
-the NMOS carries the
-current below 0.5 V} 530 1808 0 1 0.2 0.2 {}
-T {completes the gate,
-the NMOS carries the
-current below 0.5 V} 530 2108 0 1 0.2 0.2 {}
-T {completes the gate,
-the NMOS carries the
-current below 0.5 V} 530 2308 0 1 0.2 0.2 {}
-T {completes the gate,
-the NMOS carries the
-current below 0.5 V} 530 2508 0 1 0.2 0.2 {}
-T {completes the gate,
-the NMOS carries the
-current below 0.5 V} 530 2708 0 1 0.2 0.2 {}
-T {completes the gate,
-the NMOS carries the
-current below 0.5 V} 530 2908 0 1 0.2 0.2 {}
-T {completes the gate,
-the NMOS carries the
-current below 0.5 V} 530 3108 0 1 0.2 0.2 {}
-T {completes the gate,
-the NMOS carries the
-current below 0.5 V} 530 3308 0 1 0.2 0.2 {}
-T {completes the gate,
-the NMOS carries the
-current below 0.5 V} 530 3508 0 1 0.2 0.2 {}
+the NMOS has the least
+overdrive} 210 408 0 0 0.2 0.2 {}
+T {wider near 0.44 V, where
+the NMOS loses overdrive} 210 608 0 0 0.2 0.2 {}
+T {wider as the overdrive
+falls above 0.3 V} 210 808 0 0 0.2 0.2 {}
+T {wider as the overdrive
+falls above 0.3 V} 210 1008 0 0 0.2 0.2 {}
+T {top R_on only scales the
+window's current, so
+120u is enough} 210 1208 0 0 0.2 0.2 {}
+T {top R_on only scales the
+window's current, so
+120u is enough} 210 1408 0 0 0.2 0.2 {}
+T {top R_on only scales the
+window's current, so
+120u is enough} 210 1608 0 0 0.2 0.2 {}
+T {top R_on only scales the
+window's current, so
+120u is enough} 210 1808 0 0 0.2 0.2 {}
+T {widest at 0.38 V, where
+the NMOS loses overdrive} 210 2108 0 0 0.2 0.2 {}
+T {bottom R_on shifts the
+window, 1 LSB per 69 Ohm,
+under 14 Ohm at every corner} 210 2308 0 0 0.2 0.2 {}
+T {bottom R_on shifts the
+window, 1 LSB per 69 Ohm,
+under 14 Ohm at every corner} 210 2508 0 0 0.2 0.2 {}
+T {bottom R_on shifts the
+window, 1 LSB per 69 Ohm,
+under 14 Ohm at every corner} 210 2708 0 0 0.2 0.2 {}
+T {bottom R_on shifts the
+window, 1 LSB per 69 Ohm,
+under 14 Ohm at every corner} 210 2908 0 0 0.2 0.2 {}
+T {bottom R_on shifts the
+window, 1 LSB per 69 Ohm,
+under 14 Ohm at every corner} 210 3108 0 0 0.2 0.2 {}
+T {bottom R_on shifts the
+window, 1 LSB per 69 Ohm,
+under 14 Ohm at every corner} 210 3308 0 0 0.2 0.2 {}
+T {bottom R_on shifts the
+window, 1 LSB per 69 Ohm,
+under 14 Ohm at every corner} 210 3508 0 0 0.2 0.2 {}
 T {R/8, w = 8u gives
 0.3% sigma a segment} 1320 360 0 1 0.2 0.2 {}
 T {R/8, w = 8u gives
@@ -544,181 +504,85 @@ N 0 3430 0 3500 {lab=VSS}
 N 0 3500 0 3700 {lab=VSS}
 N 0 3500 200 3500 {lab=VSS}
 N 200 320 200 300 {lab=ST}
-N 540 320 540 300 {lab=ST}
-N 200 300 540 300 {lab=ST}
-N 540 300 700 300 {lab=ST}
+N 200 300 700 300 {lab=ST}
 N 200 380 200 400 {lab=VREF}
-N 540 380 540 400 {lab=VREF}
-N 200 400 540 400 {lab=VREF}
 N 160 350 140 350 {lab=on7}
-N 580 350 600 350 {lab=off7}
 N 200 350 320 350 {lab=VSS}
-N 540 350 420 350 {lab=VDD}
 N 200 520 200 500 {lab=ST}
-N 540 520 540 500 {lab=ST}
-N 200 500 540 500 {lab=ST}
-N 540 500 700 500 {lab=ST}
+N 200 500 700 500 {lab=ST}
 N 200 580 200 600 {lab=T6}
-N 540 580 540 600 {lab=T6}
-N 200 600 540 600 {lab=T6}
 N 160 550 140 550 {lab=on6}
-N 580 550 600 550 {lab=off6}
 N 200 550 320 550 {lab=VSS}
-N 540 550 420 550 {lab=VDD}
 N 200 720 200 700 {lab=ST}
-N 540 720 540 700 {lab=ST}
-N 200 700 540 700 {lab=ST}
-N 540 700 700 700 {lab=ST}
+N 200 700 700 700 {lab=ST}
 N 200 780 200 800 {lab=T5}
-N 540 780 540 800 {lab=T5}
-N 200 800 540 800 {lab=T5}
 N 160 750 140 750 {lab=on5}
-N 580 750 600 750 {lab=off5}
 N 200 750 320 750 {lab=VSS}
-N 540 750 420 750 {lab=VDD}
 N 200 920 200 900 {lab=ST}
-N 540 920 540 900 {lab=ST}
-N 200 900 540 900 {lab=ST}
-N 540 900 700 900 {lab=ST}
+N 200 900 700 900 {lab=ST}
 N 200 980 200 1000 {lab=T4}
-N 540 980 540 1000 {lab=T4}
-N 200 1000 540 1000 {lab=T4}
 N 160 950 140 950 {lab=on4}
-N 580 950 600 950 {lab=off4}
 N 200 950 320 950 {lab=VSS}
-N 540 950 420 950 {lab=VDD}
 N 200 1120 200 1100 {lab=ST}
-N 540 1120 540 1100 {lab=ST}
-N 200 1100 540 1100 {lab=ST}
-N 540 1100 700 1100 {lab=ST}
+N 200 1100 700 1100 {lab=ST}
 N 200 1180 200 1200 {lab=T3}
-N 540 1180 540 1200 {lab=T3}
-N 200 1200 540 1200 {lab=T3}
 N 160 1150 140 1150 {lab=on3}
-N 580 1150 600 1150 {lab=off3}
 N 200 1150 320 1150 {lab=VSS}
-N 540 1150 420 1150 {lab=VDD}
 N 200 1320 200 1300 {lab=ST}
-N 540 1320 540 1300 {lab=ST}
-N 200 1300 540 1300 {lab=ST}
-N 540 1300 700 1300 {lab=ST}
+N 200 1300 700 1300 {lab=ST}
 N 200 1380 200 1400 {lab=T2}
-N 540 1380 540 1400 {lab=T2}
-N 200 1400 540 1400 {lab=T2}
 N 160 1350 140 1350 {lab=on2}
-N 580 1350 600 1350 {lab=off2}
 N 200 1350 320 1350 {lab=VSS}
-N 540 1350 420 1350 {lab=VDD}
 N 200 1520 200 1500 {lab=ST}
-N 540 1520 540 1500 {lab=ST}
-N 200 1500 540 1500 {lab=ST}
-N 540 1500 700 1500 {lab=ST}
+N 200 1500 700 1500 {lab=ST}
 N 200 1580 200 1600 {lab=T1}
-N 540 1580 540 1600 {lab=T1}
-N 200 1600 540 1600 {lab=T1}
 N 160 1550 140 1550 {lab=on1}
-N 580 1550 600 1550 {lab=off1}
 N 200 1550 320 1550 {lab=VSS}
-N 540 1550 420 1550 {lab=VDD}
 N 200 1720 200 1700 {lab=ST}
-N 540 1720 540 1700 {lab=ST}
-N 200 1700 540 1700 {lab=ST}
-N 540 1700 700 1700 {lab=ST}
+N 200 1700 700 1700 {lab=ST}
 N 200 1780 200 1800 {lab=T0}
-N 540 1780 540 1800 {lab=T0}
-N 200 1800 540 1800 {lab=T0}
 N 160 1750 140 1750 {lab=on0}
-N 580 1750 600 1750 {lab=off0}
 N 200 1750 320 1750 {lab=VSS}
-N 540 1750 420 1750 {lab=VDD}
 N 200 2020 200 2000 {lab=SB}
-N 540 2020 540 2000 {lab=SB}
-N 200 2000 540 2000 {lab=SB}
-N 540 2000 700 2000 {lab=SB}
+N 200 2000 700 2000 {lab=SB}
 N 200 2080 200 2100 {lab=B7}
-N 540 2080 540 2100 {lab=B7}
-N 200 2100 540 2100 {lab=B7}
 N 160 2050 140 2050 {lab=on7}
-N 580 2050 600 2050 {lab=off7}
 N 200 2050 320 2050 {lab=VSS}
-N 540 2050 420 2050 {lab=VDD}
 N 200 2220 200 2200 {lab=SB}
-N 540 2220 540 2200 {lab=SB}
-N 200 2200 540 2200 {lab=SB}
-N 540 2200 700 2200 {lab=SB}
+N 200 2200 700 2200 {lab=SB}
 N 200 2280 200 2300 {lab=B6}
-N 540 2280 540 2300 {lab=B6}
-N 200 2300 540 2300 {lab=B6}
 N 160 2250 140 2250 {lab=on6}
-N 580 2250 600 2250 {lab=off6}
 N 200 2250 320 2250 {lab=VSS}
-N 540 2250 420 2250 {lab=VDD}
 N 200 2420 200 2400 {lab=SB}
-N 540 2420 540 2400 {lab=SB}
-N 200 2400 540 2400 {lab=SB}
-N 540 2400 700 2400 {lab=SB}
+N 200 2400 700 2400 {lab=SB}
 N 200 2480 200 2500 {lab=B5}
-N 540 2480 540 2500 {lab=B5}
-N 200 2500 540 2500 {lab=B5}
 N 160 2450 140 2450 {lab=on5}
-N 580 2450 600 2450 {lab=off5}
 N 200 2450 320 2450 {lab=VSS}
-N 540 2450 420 2450 {lab=VDD}
 N 200 2620 200 2600 {lab=SB}
-N 540 2620 540 2600 {lab=SB}
-N 200 2600 540 2600 {lab=SB}
-N 540 2600 700 2600 {lab=SB}
+N 200 2600 700 2600 {lab=SB}
 N 200 2680 200 2700 {lab=B4}
-N 540 2680 540 2700 {lab=B4}
-N 200 2700 540 2700 {lab=B4}
 N 160 2650 140 2650 {lab=on4}
-N 580 2650 600 2650 {lab=off4}
 N 200 2650 320 2650 {lab=VSS}
-N 540 2650 420 2650 {lab=VDD}
 N 200 2820 200 2800 {lab=SB}
-N 540 2820 540 2800 {lab=SB}
-N 200 2800 540 2800 {lab=SB}
-N 540 2800 700 2800 {lab=SB}
+N 200 2800 700 2800 {lab=SB}
 N 200 2880 200 2900 {lab=B3}
-N 540 2880 540 2900 {lab=B3}
-N 200 2900 540 2900 {lab=B3}
 N 160 2850 140 2850 {lab=on3}
-N 580 2850 600 2850 {lab=off3}
 N 200 2850 320 2850 {lab=VSS}
-N 540 2850 420 2850 {lab=VDD}
 N 200 3020 200 3000 {lab=SB}
-N 540 3020 540 3000 {lab=SB}
-N 200 3000 540 3000 {lab=SB}
-N 540 3000 700 3000 {lab=SB}
+N 200 3000 700 3000 {lab=SB}
 N 200 3080 200 3100 {lab=B2}
-N 540 3080 540 3100 {lab=B2}
-N 200 3100 540 3100 {lab=B2}
 N 160 3050 140 3050 {lab=on2}
-N 580 3050 600 3050 {lab=off2}
 N 200 3050 320 3050 {lab=VSS}
-N 540 3050 420 3050 {lab=VDD}
 N 200 3220 200 3200 {lab=SB}
-N 540 3220 540 3200 {lab=SB}
-N 200 3200 540 3200 {lab=SB}
-N 540 3200 700 3200 {lab=SB}
+N 200 3200 700 3200 {lab=SB}
 N 200 3280 200 3300 {lab=B1}
-N 540 3280 540 3300 {lab=B1}
-N 200 3300 540 3300 {lab=B1}
 N 160 3250 140 3250 {lab=on1}
-N 580 3250 600 3250 {lab=off1}
 N 200 3250 320 3250 {lab=VSS}
-N 540 3250 420 3250 {lab=VDD}
 N 200 3420 200 3400 {lab=SB}
-N 540 3420 540 3400 {lab=SB}
-N 200 3400 540 3400 {lab=SB}
-N 540 3400 700 3400 {lab=SB}
+N 200 3400 700 3400 {lab=SB}
 N 200 3480 200 3500 {lab=VSS}
-N 540 3480 540 3500 {lab=VSS}
-N 200 3500 540 3500 {lab=VSS}
 N 160 3450 140 3450 {lab=on0}
-N 580 3450 600 3450 {lab=off0}
 N 200 3450 320 3450 {lab=VSS}
-N 540 3450 420 3450 {lab=VDD}
 N 700 300 700 1700 {lab=ST}
 N 700 300 1450 300 {lab=ST}
 N 1450 300 1450 370 {lab=ST}
@@ -964,134 +828,70 @@ C {lab_wire.sym} 100 2700 0 0 {name=l27 sig_type=std_logic lab=B4}
 C {lab_wire.sym} 100 2900 0 0 {name=l28 sig_type=std_logic lab=B3}
 C {lab_wire.sym} 100 3100 0 0 {name=l29 sig_type=std_logic lab=B2}
 C {lab_wire.sym} 100 3300 0 0 {name=l30 sig_type=std_logic lab=B1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 350 0 0 {name=MNT7 l=0.13u w=640u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=108.8p as=112.2p pd=661.8u ps=682.4u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 350 2 0 {name=MPT7 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.4p as=6.8p pd=20.68u ps=41.36u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 350 0 0 {name=MNT7 l=0.13u w=420u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=71.4p as=74.8p pd=434.3u ps=455u}
 C {lab_pin.sym} 140 350 0 0 {name=l31 sig_type=std_logic lab=on7}
-C {lab_pin.sym} 600 350 0 1 {name=l32 sig_type=std_logic lab=off7}
 C {lab_pin.sym} 320 350 0 1 {name=l33 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 350 0 0 {name=l34 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 550 0 0 {name=MNT6 l=0.13u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=54.4p as=57.8p pd=330.9u ps=351.6u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 550 2 0 {name=MPT6 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.4p as=6.8p pd=20.68u ps=41.36u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 550 0 0 {name=MNT6 l=0.13u w=260u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=44.2p as=47.6p pd=268.8u ps=289.5u}
 C {lab_pin.sym} 140 550 0 0 {name=l35 sig_type=std_logic lab=on6}
-C {lab_pin.sym} 600 550 0 1 {name=l36 sig_type=std_logic lab=off6}
 C {lab_pin.sym} 320 550 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 550 0 0 {name=l38 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 750 0 0 {name=MNT5 l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=27.2p as=30.6p pd=165.4u ps=186.1u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 750 2 0 {name=MPT5 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.4p as=6.8p pd=20.68u ps=41.36u}
 C {lab_pin.sym} 140 750 0 0 {name=l39 sig_type=std_logic lab=on5}
-C {lab_pin.sym} 600 750 0 1 {name=l40 sig_type=std_logic lab=off5}
 C {lab_pin.sym} 320 750 0 1 {name=l41 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 750 0 0 {name=l42 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 950 0 0 {name=MNT4 l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=27.2p as=30.6p pd=165.4u ps=186.1u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 950 2 0 {name=MPT4 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.4p as=6.8p pd=20.68u ps=41.36u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 950 0 0 {name=MNT4 l=0.13u w=140u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=23.8p as=27.2p pd=144.8u ps=165.4u}
 C {lab_pin.sym} 140 950 0 0 {name=l43 sig_type=std_logic lab=on4}
-C {lab_pin.sym} 600 950 0 1 {name=l44 sig_type=std_logic lab=off4}
 C {lab_pin.sym} 320 950 0 1 {name=l45 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 950 0 0 {name=l46 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 1150 0 0 {name=MNT3 l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=27.2p as=30.6p pd=165.4u ps=186.1u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 1150 2 0 {name=MPT3 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.4p as=6.8p pd=20.68u ps=41.36u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 1150 0 0 {name=MNT3 l=0.13u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=20.4p as=23.8p pd=124.1u ps=144.8u}
 C {lab_pin.sym} 140 1150 0 0 {name=l47 sig_type=std_logic lab=on3}
-C {lab_pin.sym} 600 1150 0 1 {name=l48 sig_type=std_logic lab=off3}
 C {lab_pin.sym} 320 1150 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 1150 0 0 {name=l50 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 1350 0 0 {name=MNT2 l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=27.2p as=30.6p pd=165.4u ps=186.1u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 1350 2 0 {name=MPT2 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.4p as=6.8p pd=20.68u ps=41.36u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 1350 0 0 {name=MNT2 l=0.13u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=20.4p as=23.8p pd=124.1u ps=144.8u}
 C {lab_pin.sym} 140 1350 0 0 {name=l51 sig_type=std_logic lab=on2}
-C {lab_pin.sym} 600 1350 0 1 {name=l52 sig_type=std_logic lab=off2}
 C {lab_pin.sym} 320 1350 0 1 {name=l53 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 1350 0 0 {name=l54 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 1550 0 0 {name=MNT1 l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=27.2p as=30.6p pd=165.4u ps=186.1u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 1550 2 0 {name=MPT1 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.4p as=6.8p pd=20.68u ps=41.36u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 1550 0 0 {name=MNT1 l=0.13u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=20.4p as=23.8p pd=124.1u ps=144.8u}
 C {lab_pin.sym} 140 1550 0 0 {name=l55 sig_type=std_logic lab=on1}
-C {lab_pin.sym} 600 1550 0 1 {name=l56 sig_type=std_logic lab=off1}
 C {lab_pin.sym} 320 1550 0 1 {name=l57 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 1550 0 0 {name=l58 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 1750 0 0 {name=MNT0 l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=27.2p as=30.6p pd=165.4u ps=186.1u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 1750 2 0 {name=MPT0 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.4p as=6.8p pd=20.68u ps=41.36u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 1750 0 0 {name=MNT0 l=0.13u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=20.4p as=23.8p pd=124.1u ps=144.8u}
 C {lab_pin.sym} 140 1750 0 0 {name=l59 sig_type=std_logic lab=on0}
-C {lab_pin.sym} 600 1750 0 1 {name=l60 sig_type=std_logic lab=off0}
 C {lab_pin.sym} 320 1750 0 1 {name=l61 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 1750 0 0 {name=l62 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 2050 0 0 {name=MNB7 l=0.13u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=40.8p as=44.2p pd=248.2u ps=268.8u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 2050 2 0 {name=MPB7 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.4p as=6.8p pd=20.68u ps=41.36u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 2050 0 0 {name=MNB7 l=0.13u w=260u ng=26 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=44.2p as=47.6p pd=268.8u ps=289.5u}
 C {lab_pin.sym} 140 2050 0 0 {name=l63 sig_type=std_logic lab=on7}
-C {lab_pin.sym} 600 2050 0 1 {name=l64 sig_type=std_logic lab=off7}
 C {lab_pin.sym} 320 2050 0 1 {name=l65 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 2050 0 0 {name=l66 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 2250 0 0 {name=MNB6 l=0.13u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=40.8p as=44.2p pd=248.2u ps=268.8u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 2250 2 0 {name=MPB6 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.4p as=6.8p pd=20.68u ps=41.36u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 2250 0 0 {name=MNB6 l=0.13u w=180u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=30.6p as=34p pd=186.1u ps=206.8u}
 C {lab_pin.sym} 140 2250 0 0 {name=l67 sig_type=std_logic lab=on6}
-C {lab_pin.sym} 600 2250 0 1 {name=l68 sig_type=std_logic lab=off6}
 C {lab_pin.sym} 320 2250 0 1 {name=l69 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 2250 0 0 {name=l70 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 2450 0 0 {name=MNB5 l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=27.2p as=30.6p pd=165.4u ps=186.1u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 2450 2 0 {name=MPB5 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.4p as=6.8p pd=20.68u ps=41.36u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 2450 0 0 {name=MNB5 l=0.13u w=180u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=30.6p as=34p pd=186.1u ps=206.8u}
 C {lab_pin.sym} 140 2450 0 0 {name=l71 sig_type=std_logic lab=on5}
-C {lab_pin.sym} 600 2450 0 1 {name=l72 sig_type=std_logic lab=off5}
 C {lab_pin.sym} 320 2450 0 1 {name=l73 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 2450 0 0 {name=l74 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 2650 0 0 {name=MNB4 l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=27.2p as=30.6p pd=165.4u ps=186.1u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 2650 2 0 {name=MPB4 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.4p as=6.8p pd=20.68u ps=41.36u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 2650 0 0 {name=MNB4 l=0.13u w=180u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=30.6p as=34p pd=186.1u ps=206.8u}
 C {lab_pin.sym} 140 2650 0 0 {name=l75 sig_type=std_logic lab=on4}
-C {lab_pin.sym} 600 2650 0 1 {name=l76 sig_type=std_logic lab=off4}
 C {lab_pin.sym} 320 2650 0 1 {name=l77 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 2650 0 0 {name=l78 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 2850 0 0 {name=MNB3 l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=27.2p as=30.6p pd=165.4u ps=186.1u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 2850 2 0 {name=MPB3 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.4p as=6.8p pd=20.68u ps=41.36u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 2850 0 0 {name=MNB3 l=0.13u w=180u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=30.6p as=34p pd=186.1u ps=206.8u}
 C {lab_pin.sym} 140 2850 0 0 {name=l79 sig_type=std_logic lab=on3}
-C {lab_pin.sym} 600 2850 0 1 {name=l80 sig_type=std_logic lab=off3}
 C {lab_pin.sym} 320 2850 0 1 {name=l81 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 2850 0 0 {name=l82 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 3050 0 0 {name=MNB2 l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=27.2p as=30.6p pd=165.4u ps=186.1u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 3050 2 0 {name=MPB2 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.4p as=6.8p pd=20.68u ps=41.36u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 3050 0 0 {name=MNB2 l=0.13u w=180u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=30.6p as=34p pd=186.1u ps=206.8u}
 C {lab_pin.sym} 140 3050 0 0 {name=l83 sig_type=std_logic lab=on2}
-C {lab_pin.sym} 600 3050 0 1 {name=l84 sig_type=std_logic lab=off2}
 C {lab_pin.sym} 320 3050 0 1 {name=l85 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 3050 0 0 {name=l86 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 3250 0 0 {name=MNB1 l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=27.2p as=30.6p pd=165.4u ps=186.1u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 3250 2 0 {name=MPB1 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.4p as=6.8p pd=20.68u ps=41.36u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 3250 0 0 {name=MNB1 l=0.13u w=180u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=30.6p as=34p pd=186.1u ps=206.8u}
 C {lab_pin.sym} 140 3250 0 0 {name=l87 sig_type=std_logic lab=on1}
-C {lab_pin.sym} 600 3250 0 1 {name=l88 sig_type=std_logic lab=off1}
 C {lab_pin.sym} 320 3250 0 1 {name=l89 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 3250 0 0 {name=l90 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 3450 0 0 {name=MNB0 l=0.13u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=27.2p as=30.6p pd=165.4u ps=186.1u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 3450 2 0 {name=MPB0 l=0.13u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=3.4p as=6.8p pd=20.68u ps=41.36u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 3450 0 0 {name=MNB0 l=0.13u w=180u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps" ad=30.6p as=34p pd=186.1u ps=206.8u}
 C {lab_pin.sym} 140 3450 0 0 {name=l91 sig_type=std_logic lab=on0}
-C {lab_pin.sym} 600 3450 0 1 {name=l92 sig_type=std_logic lab=off0}
 C {lab_pin.sym} 320 3450 0 1 {name=l93 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 3450 0 0 {name=l94 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 1000 300 0 0 {name=l95 sig_type=std_logic lab=ST}
 C {lab_wire.sym} 1000 3400 0 0 {name=l96 sig_type=std_logic lab=SB}
 C {sg13g2_pr/rppd.sym} 1450 400 0 1 {name=RS16 w=8e-6 l=1.84e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
