@@ -54,7 +54,7 @@ Design failures met while building the monitor, each with its cause and its fix.
 
 **Offset figures move with the netlist's order.** The same comparator gave 1.03 to 1.11 mV before its schematic was redrawn and 1.03 to 1.44 mV after, and 1.41 or 1.60 mV at ff_hot_low with its two new caps written at two places in the netlist. The fixed seeds land on other devices when the order changes, so a 30-sample sigma scatters by about 13%.
 
-**Threshold shifted by the preamp's own recovery.** With 75 fF caps on its outputs the preamp's output pole was 24 kOhm against about 165 fF, some 4.3 ns at ss_hot. Before the pulse VIN sits at the reset level, far below the window's taps, so every preamp sits about 0.8 V into overdrive, and VIN crosses the middle taps only some 6 ns after STOP. A trace of comparator 8 in the threshold_shift deck at ss_hot (extracted core) showed its preamp output still rising at 4 mV/ns at the hold point, 12 mV short of its level with a steady input, while VIN minus its tap had stopped moving. That was the 1.2 mV (0.19 LSB) shift, alike on all fifteen comparators. Smaller caps speed the recovery but let more of the latch's kickback through, which pushes the shift the other way (-1.2 mV with no caps, -0.6 mV with 3 um caps at ss_hot). The caps are now 5 um square (about 38 fF), and the shift is 0.02 to 0.05 LSB at the four locked corners (threshold_shift bench, `signoff sim` of each corner). The offset sigma stays at 0.87 to 1.07 mV at the locked corners, and at the crossings it rises to 1.94 mV at ff_wcs_hot (1.72 before) and 1.54 mV at ff_hot_low (1.41 before), inside the 2 mV row. The noise estimate rises from 1.92 to 2.07 ps at ss_hot.
+**Threshold shifted by the preamp's own recovery.** With 75 fF caps on its outputs the preamp's output pole was 24 kOhm against about 165 fF, some 4.3 ns at ss_hot. Before the pulse VIN sits at the reset level, far below the window's taps, so every preamp sits about 0.8 V into overdrive, and VIN crosses the middle taps only some 6 ns after STOP. A trace of comparator 8 in the threshold_shift deck at ss_hot (extracted core) showed its preamp output still rising at 4 mV/ns at the hold point, 12 mV short of its level with a steady input, while VIN minus its tap had stopped moving. That was the 1.2 mV (0.19 LSB) shift, alike on all fifteen comparators. Smaller caps speed the recovery but let more of the latch's kickback through, which pushes the shift the other way (-1.2 mV with no caps, -0.6 mV with 3 um caps at ss_hot). The caps are now 5 um square (about 38 fF), and the shift is 0.02 to 0.05 LSB at the four locked corners (threshold_shift bench, `signoff sim` of each corner). The offset sigma stays at 0.87 to 1.07 mV at the locked corners, and at the crossings it rises to 1.94 mV at ff_wcs_hot (1.72 before) and 1.54 mV at ff_hot_low (1.41 before), inside the 2 mV row. The noise estimate rises from 1.92 to 2.07 ps at ss_hot. The flash's kickback onto the taps peaks about a third higher (19 mV instead of 14 mV at ss_hot, ladder bench), and the taps' recovery from it moved by under 0.7 ns at every corner.
 
 ## Ladder
 
