@@ -8,10 +8,10 @@ Offset bench at 60 mV common mode, cells: sg13g2_buf_1, comparator from schemati
 
 | Corner | Samples | Mean (mV) | Sigma (mV) | Worst (mV) | Worst seed |
 |---|---|---|---|---|---|
-| ff_cold | 30 | 0.189 | 1.076 | 2.529 | 4 |
-| ss_cold | 30 | 0.384 | 0.877 | 2.920 | 4 |
-| ss_hot | 30 | 0.240 | 1.045 | 2.822 | 4 |
-| tt | 30 | 0.176 | 1.026 | 2.666 | 4 |
+| ff_cold | 30 | 0.033 | 1.074 | 2.334 | 4 |
+| ss_cold | 30 | 0.486 | 0.873 | 2.998 | 4 |
+| ss_hot | 30 | 0.219 | 1.060 | 2.783 | 4 |
+| tt | 30 | 0.070 | 1.026 | 2.510 | 4 |
 
 ## Ladder tap error
 
@@ -19,33 +19,33 @@ Worst tap of all eight windows against (k + j/8) q, in LSB, ladder bench, cells:
 
 | Corner | Samples | Mean (LSB) | Sigma (LSB) | Worst (LSB) | Worst seed |
 |---|---|---|---|---|---|
-| ff_cold | 5 | 0.305 | 0.139 | 0.480 | 1 |
-| ss_cold | 5 | 0.315 | 0.131 | 0.472 | 1 |
-| ss_hot | 5 | 0.353 | 0.140 | 0.526 | 1 |
-| tt | 5 | 0.323 | 0.142 | 0.499 | 1 |
+| ff_cold | 5 | 0.389 | 0.231 | 0.647 | 3 |
+| ss_cold | 5 | 0.390 | 0.170 | 0.579 | 3 |
+| ss_hot | 5 | 0.414 | 0.231 | 0.676 | 3 |
+| tt | 5 | 0.405 | 0.235 | 0.667 | 3 |
 
 | Corner | Seed | Worst tap error (LSB) |
 |---|---|---|
-| tt | 1 | 0.499 |
-| tt | 2 | 0.321 |
-| tt | 3 | 0.102 |
-| tt | 4 | 0.345 |
-| tt | 5 | 0.348 |
-| ss_hot | 1 | 0.526 |
-| ss_hot | 2 | 0.340 |
-| ss_hot | 3 | 0.137 |
-| ss_hot | 4 | 0.384 |
-| ss_hot | 5 | 0.377 |
-| ss_cold | 1 | 0.472 |
-| ss_cold | 2 | 0.226 |
-| ss_cold | 3 | 0.142 |
-| ss_cold | 4 | 0.386 |
-| ss_cold | 5 | 0.348 |
-| ff_cold | 1 | 0.480 |
-| ff_cold | 2 | 0.302 |
-| ff_cold | 3 | 0.091 |
-| ff_cold | 4 | 0.328 |
-| ff_cold | 5 | 0.327 |
+| tt | 1 | 0.638 |
+| tt | 2 | 0.163 |
+| tt | 3 | 0.667 |
+| tt | 4 | 0.332 |
+| tt | 5 | 0.223 |
+| ss_hot | 1 | 0.634 |
+| ss_hot | 2 | 0.159 |
+| ss_hot | 3 | 0.676 |
+| ss_hot | 4 | 0.352 |
+| ss_hot | 5 | 0.250 |
+| ss_cold | 1 | 0.542 |
+| ss_cold | 2 | 0.184 |
+| ss_cold | 3 | 0.579 |
+| ss_cold | 4 | 0.373 |
+| ss_cold | 5 | 0.273 |
+| ff_cold | 1 | 0.619 |
+| ff_cold | 2 | 0.152 |
+| ff_cold | 3 | 0.647 |
+| ff_cold | 4 | 0.318 |
+| ff_cold | 5 | 0.210 |
 
 ## Whole monitor
 
@@ -53,23 +53,23 @@ Reference 1.075 ns, then a 1.00 ns data and a 1.15 ns clock pulse (SKEW should r
 
 | Corner | Seed | Measurement | CODE_REF | CODE_DATA | CODE_CLOCK | SKEW | Error (ps) | RANGE_ERR | CAL_ERR | DONE |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | first | 36 | 34 | 38 | +4 | 0.0 | 0 | 0 | 1 |
-| tt | 1 | second | 35 | 38 | 34 | -4 | 0.0 | 0 | 0 | 1 |
-| tt | 2 | first | 36 | 34 | 39 | +5 | 37.5 | 0 | 0 | 1 |
-| tt | 2 | second | 36 | 39 | 34 | -5 | 37.5 | 0 | 0 | 1 |
-| tt | 3 | first | 36 | 34 | 38 | +4 | 0.0 | 0 | 0 | 1 |
-| tt | 3 | second | 36 | 38 | 34 | -4 | 0.0 | 0 | 0 | 1 |
-| tt | 4 | first | 36 | 35 | 39 | +4 | 0.0 | 0 | 0 | 1 |
-| tt | 4 | second | 36 | 39 | 35 | -4 | 0.0 | 0 | 0 | 1 |
-| tt | 5 | first | 36 | 35 | 39 | +4 | 0.0 | 0 | 0 | 1 |
-| tt | 5 | second | 36 | 39 | 35 | -4 | 0.0 | 0 | 0 | 1 |
-| ss_hot | 1 | first | 35 | 33 | 36 | +3 | 37.5 | 0 | 0 | 1 |
-| ss_hot | 1 | second | 34 | 36 | 33 | -3 | 37.5 | 0 | 0 | 1 |
-| ss_hot | 2 | first | 35 | 33 | 37 | +4 | 0.0 | 0 | 0 | 1 |
-| ss_hot | 2 | second | 35 | 37 | 33 | -4 | 0.0 | 0 | 0 | 1 |
-| ss_hot | 3 | first | 35 | 33 | 37 | +4 | 0.0 | 0 | 0 | 1 |
-| ss_hot | 3 | second | 35 | 37 | 33 | -4 | 0.0 | 0 | 0 | 1 |
-| ss_hot | 4 | first | 36 | 34 | 37 | +3 | 37.5 | 0 | 0 | 1 |
-| ss_hot | 4 | second | 36 | 37 | 34 | -3 | 37.5 | 0 | 0 | 1 |
-| ss_hot | 5 | first | 35 | 34 | 37 | +3 | 37.5 | 0 | 0 | 1 |
-| ss_hot | 5 | second | 35 | 37 | 34 | -3 | 37.5 | 0 | 0 | 1 |
+| tt | 1 | first | 37 | 35 | 39 | +4 | 0.0 | 0 | 0 | 1 |
+| tt | 1 | second | 37 | 39 | 35 | -4 | 0.0 | 0 | 0 | 1 |
+| tt | 2 | first | 38 | 36 | 40 | +4 | 0.0 | 0 | 0 | 1 |
+| tt | 2 | second | 38 | 40 | 36 | -4 | 0.0 | 0 | 0 | 1 |
+| tt | 3 | first | 36 | 35 | 39 | +4 | 0.0 | 0 | 0 | 1 |
+| tt | 3 | second | 36 | 39 | 35 | -4 | 0.0 | 0 | 0 | 1 |
+| tt | 4 | first | 38 | 36 | 41 | +5 | 37.5 | 0 | 0 | 1 |
+| tt | 4 | second | 38 | 41 | 36 | -5 | 37.5 | 0 | 0 | 1 |
+| tt | 5 | first | 37 | 35 | 39 | +4 | 0.0 | 0 | 0 | 1 |
+| tt | 5 | second | 37 | 39 | 35 | -4 | 0.0 | 0 | 0 | 1 |
+| ss_hot | 1 | first | 36 | 35 | 38 | +3 | 37.5 | 0 | 0 | 1 |
+| ss_hot | 1 | second | 36 | 38 | 35 | -3 | 37.5 | 0 | 0 | 1 |
+| ss_hot | 2 | first | 37 | 35 | 39 | +4 | 0.0 | 0 | 0 | 1 |
+| ss_hot | 2 | second | 37 | 39 | 35 | -4 | 0.0 | 0 | 0 | 1 |
+| ss_hot | 3 | first | 36 | 34 | 38 | +4 | 0.0 | 0 | 0 | 1 |
+| ss_hot | 3 | second | 35 | 38 | 34 | -4 | 0.0 | 0 | 0 | 1 |
+| ss_hot | 4 | first | 37 | 36 | 39 | +3 | 37.5 | 0 | 0 | 1 |
+| ss_hot | 4 | second | 37 | 39 | 36 | -3 | 37.5 | 0 | 0 | 1 |
+| ss_hot | 5 | first | 36 | 35 | 38 | +3 | 37.5 | 0 | 0 | 1 |
+| ss_hot | 5 | second | 36 | 38 | 35 | -3 | 37.5 | 0 | 0 | 1 |
