@@ -66,6 +66,8 @@ Design failures met while building the monitor, each with its cause and its fix.
 
 **Window switches sized by the window error, PMOS halves removed.** Window 0's bottom PMOS never conducted, because its gate-source voltage is zero when window 0 is selected, and the other PMOS halves carry under 0.1% of the current below 0.5 V (at least 7 kOhm a finger at 0.5 V at ss_hot), so they only loaded the hubs. The window error of about 0.1 LSB was mostly the bottom switch's drop, which lifts its whole window by I R_on (one LSB for every 69 Ohm), while the top switch's drop only scales the window's current, which q absorbs except for the spread between windows. In trial runs on the extracted netlist at ss_hot the switch devices carried about 4.0 of the 8.1 ns common-mode time constant: the bottom NMOS about 1.6, the top NMOS of windows 0 to 5 about 1.35, those of windows 6 and 7 about 0.7 and the PMOS 0.34. The PMOS were removed, the top switches narrowed to 120 um in windows 0 to 3 and 140, 160, 260 and 420 um in windows 4 to 7, and the bottom switches set to 180 um, 260 um in window 7. ST's extracted wiring fell from 861 to 614 fF, most of it coupling between each finger's hub strap and chain strap (about 4 fF a finger). The window error fell at every locked corner (0.139 to 0.107 LSB at ss_hot), but the move from window 7 to 3 improved only 10 to 12% (44.0 to 39.0 ns at ss_hot), because the devices carry only half of the time constant and R_on sets their width. At ss_cold window 7's LSB is now 0.70% below window 0's instead of 0.53%, so its 2 R_on rose by about 0.17% of the string. After the flash's kickback the slow part is a common-mode tail of about 0.7 mV alike on ST, SB and every tap, which peaks 10 to 15 ns after each edge and decays in about 11 ns, slower than the string's own 8 ns, so its source lies in the flash rather than the string. With less capacitance on the hubs it is filtered less, and settle_kick_ns rose by up to 1.4 ns (ladder, threshold_shift and gain benches on the extracted core, `signoff sim` at c07e14d and ad7a0b7, with the earlier 7 um preamp caps).
 
+**Mismatch tap error after the switch change.** `make mc` at e44ca79 puts the worst tap of the eight windows 0.58 to 0.68 LSB from its ideal place over five seeds a corner, with a sigma of 0.17 to 0.24 LSB, against 0.47 to 0.53 LSB and 0.13 to 0.14 LSB before the switches changed (doc/mismatch.md). The switches' own mismatch cannot account for it: a 1 mV threshold spread on a 120 um switch moves its R_on by well under 1 Ohm, against 69 Ohm for one LSB. Removing sixteen devices changed the netlist's order, so each seed now draws other resistor mismatches, and five samples fix a sigma only to about a third. The model bench draws its ladder errors from its own seeded ladder runs, and skew_mismatch stays at 2 LSB at ff_cold (`signoff sim` of the model at ff_cold, samples 1 and 2, at e44ca79).
+
 ## Controller and co-simulation
 
 **vlnggen and SystemVerilog sources.** vlnggen names the library only after an argument ending in `.v`, and ngspice takes `--top-module` as its own option. The build concatenates both sources into `build/rtl/controller_cosim.v` and checks that the library exists, because vlnggen exits 0 when Verilator fails.
