@@ -55,45 +55,44 @@ After power-up the bias lines must settle before the first conversion. They star
 
 ## Results
 
-Every figure below comes from the last runs of `make test`. `signoff run signoff/akimbo.toml` ended in SIGNOFF OPEN, and its run folders are given below build/signoff/akimbo/. The run folders record no commit. When this datasheet was generated, `git rev-parse HEAD` gave `17ed0d9277f3661c01d2efa578667d935fa2544a`, with local changes to tracked files. Every one of the 17 inputs that signoff hashed for that run (decks, netlists and the core's GDS) is unchanged in this tree. The corners are those of the specification: tt (tt, 1.2 V, 27 C), ss_hot (ss, 1.08 V, 125 C, wcs passives), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_cold (ff, 1.32 V, -40 C, bcs passives). Where a row holds at several corners, the figure is the worst one, followed by the range over every corner. The source column gives each cell of the row's run as the run's own cell list records it (extracted layout or schematic), because signoff labels a run with any schematic cell as schematic. The kit's buffers at the logic boundaries are left out of that column.
+Every figure below comes from the last runs of `make test`. `signoff run signoff/akimbo.toml` ended in SIGNOFF OPEN, and its run folders are given below build/signoff/akimbo/. The run folders record no commit. When this datasheet was generated, `git rev-parse HEAD` gave `d017f8c45909d607d55c9ff8ad5afc7a33c8272c`, with no local changes to tracked files. Every one of the 17 inputs that signoff hashed for that run (decks, netlists and the core's GDS) is unchanged in this tree. The corners are those of the specification: tt (tt, 1.2 V, 27 C), ss_hot (ss, 1.08 V, 125 C, wcs passives), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_cold (ff, 1.32 V, -40 C, bcs passives). Where a row holds at several corners, the figure is the worst one, followed by the range over every corner. The source column gives each cell of the row's run as the run's own cell list records it (extracted layout or schematic), because signoff labels a run with any schematic cell as schematic. The kit's buffers at the logic boundaries are left out of that column.
 
 | Row | Limit | Figure | Where | Status | Source | Run |
 |---|---|---|---|---|---|---|
-| Conversion gain, each segment of 0.4 to 1.6 ns | 0.16 to 0.21 mV/ps | 0.1646 mV/ps (0.1646 to 0.2046) | ss_cold | met | core extracted, pulse_conv and comparator schematic | `spec/gain/ss_cold` |
-| 150 ps skew error, typical | 45 ps or less | 0 ps | tt | met | core extracted, pulse_conv and comparator schematic | `spec/monitor/tt` |
-| 150 ps skew error, every corner | 65 ps or less | 37.5 ps (0 to 37.5) | ss_hot | met | core extracted, pulse_conv and comparator schematic | `spec/monitor/ss_hot` |
-| Power of a whole measurement at 20 MHz | 1.2 mW or less | 1.058 + 0.1282 = 1.187 mW | tt | met | core extracted, pulse_conv and comparator schematic, controller from the flow | `spec/monitor/tt` and `spec/flow/tt` |
-| vbuf phase margin with the flash as load | 60 deg or more | 62.57 deg (62.57 to 68.62) | ff_cold | met | core extracted, comparator schematic | `spec/stability/ff_cold` |
-| Comparator offset sigma, 30 fixed-seed samples | 2 mV or less | 1.076 mV (0.8772 to 1.076) | ff_cold, sigma of 30 samples | met | comparator schematic | `spec/offset/ff_cold_sample_1 to ff_cold_sample_30` |
-| Time noise, estimate from .noise | 5 ps or less | 1.915 ps | ss_hot | met | core extracted, pulse_conv and comparator schematic | `spec/noise/ss_hot` |
-| Time noise, stretch goal | 3 ps or less | 1.915 ps | ss_hot | met (stretch) | core extracted, pulse_conv and comparator schematic | `spec/noise/ss_hot` |
-| 150 ps skew error at 3 sigma, 1000 model draws | 2 LSB or less | 2 LSB (1 to 2) | ff_cold sample 1 | met | model, from runs of core extracted, comparator and pulse_conv schematic | `spec/model/ff_cold_sample_1` |
-| Model against transistors, code transitions | 0.5 LSB or less | 0.1514 LSB (0.0501 to 0.1514) | ff_cold | met | model, from runs of core extracted, comparator and pulse_conv schematic | `spec/model/ff_cold` |
+| Conversion gain, each segment of 0.4 to 1.6 ns | 0.16 to 0.21 mV/ps | 0.2047 mV/ps (0.1656 to 0.2047) | ff_cold | met | core extracted, pulse_conv and comparator schematic | `spec/gain/ff_cold` |
+| 150 ps skew error, typical | 45 ps or less | 37.5 ps | tt | met | core extracted, pulse_conv and comparator schematic | `spec/monitor/tt` |
+| 150 ps skew error, every corner | 65 ps or less | 37.5 ps (0 to 37.5) | tt | met | core extracted, pulse_conv and comparator schematic | `spec/monitor/tt` |
+| Power of a whole measurement at 20 MHz | 1.2 mW or less | 1.058 + 0.1282 = 1.186 mW | tt | met | core extracted, pulse_conv and comparator schematic, controller from the flow | `spec/monitor/tt` and `spec/flow/tt` |
+| vbuf phase margin with the flash as load | 60 deg or more | 62.79 deg (62.79 to 69.8) | ff_cold | met | core extracted, comparator schematic | `spec/stability/ff_cold` |
+| Comparator offset sigma, 30 fixed-seed samples | 2 mV or less | 1.074 mV (0.8735 to 1.074) | ff_cold, sigma of 30 samples | met | comparator schematic | `spec/offset/ff_cold_sample_1 to ff_cold_sample_30` |
+| Time noise, estimate from .noise | 5 ps or less | 2.088 ps | ss_hot | met | core extracted, pulse_conv and comparator schematic | `spec/noise/ss_hot` |
+| Time noise, stretch goal | 3 ps or less | 2.088 ps | ss_hot | met (stretch) | core extracted, pulse_conv and comparator schematic | `spec/noise/ss_hot` |
+| 150 ps skew error at 3 sigma, 1000 model draws | 2 LSB or less | 2 LSB (1 to 2) | ss_cold sample 2 | met | model, from runs of core extracted, comparator and pulse_conv schematic | `spec/model/ss_cold_sample_2` |
+| Model against transistors, code transitions | 0.5 LSB or less | 0.1543 LSB (0.0529 to 0.1543) | ss_hot | met | model, from runs of core extracted, comparator and pulse_conv schematic | `spec/model/ss_hot` |
 | Controller bench mismatches | 0 | 0 | logic simulation | met | RTL in Verilator | `spec/controller/tt` |
 | Outputs unknown after reset | 0 | 0 | logic simulation | met | RTL in Icarus | `spec/reset/tt` |
 | Controller in the stock flow, routing violations | 0 | 0 | routed layout | met | routed controller, stock OpenROAD flow | `spec/flow/tt` |
 | Controller in the stock flow, worst setup slack | 0 ns or more | 0.987 ns | slow library (1.08 V, 125 C) | met | routed controller, stock OpenROAD flow | `spec/flow/tt` |
 | Controller in the stock flow, worst hold slack | 0 ns or more | 0.144 ns | fast library (1.32 V, -40 C) | met | routed controller, stock OpenROAD flow | `spec/flow/tt` |
-| Largest distance of a comparator's threshold after a 1.6 ns conversion's own input step from its threshold with a steady input, both referred to VIN and the tap at the hold point | 0.1 LSB or less | 0.1919 LSB (0.0934 to 0.1919) | ss_hot | open, missed | core extracted, pulse_conv and comparator schematic | `spec/threshold_shift/ss_hot` |
-| Vbuf's settling to 0.1 LSB after a 1.6 ns pulse at the latest arrival, from the STOP edge, extracted core with the flash as load | 12 ns or less | 15.77 ns (13.89 to 15.77) | ss_hot | open, missed | core extracted, pulse_conv and comparator schematic | `spec/gain/ss_hot` |
-| Flash input of a conversion with no pulse, against one coarse segment, so that a dead path reads below code 12 | 1.3 q or less | 1.045 q (0.8772 to 1.045) | ss_hot | met | core extracted, pulse_conv and comparator schematic | `spec/gain/ss_hot` |
-| Flash input of a 0.4 ns pulse at the latest arrival, against one coarse segment, so that no legal pulse reads below code 16 | 2 q or more | 2.224 q (2.224 to 2.456) | ss_cold | met | core extracted, pulse_conv and comparator schematic | `spec/gain/ss_cold` |
+| Largest distance of a comparator's threshold after a 1.6 ns conversion's own input step from its threshold with a steady input, both referred to VIN and the tap at the hold point | 0.1 LSB or less | 0.04555 LSB (0.02236 to 0.04555) | ff_cold | met | core extracted, pulse_conv and comparator schematic | `spec/threshold_shift/ff_cold` |
+| Vbuf's settling to 0.1 LSB after a 1.6 ns pulse at the latest arrival, from the STOP edge, extracted core with the flash as load | 12 ns or less | 13.77 ns (12.19 to 13.77) | ff_cold | open, missed | core extracted, pulse_conv and comparator schematic | `spec/gain/ff_cold` |
+| Flash input of a conversion with no pulse, against one coarse segment, so that a dead path reads below code 12 | 1.3 q or less | 1.034 q (0.8704 to 1.034) | ss_hot | met | core extracted, pulse_conv and comparator schematic | `spec/gain/ss_hot` |
+| Flash input of a 0.4 ns pulse at the latest arrival, against one coarse segment, so that no legal pulse reads below code 16 | 2 q or more | 2.223 q (2.223 to 2.45) | ss_cold | met | core extracted, pulse_conv and comparator schematic | `spec/gain/ss_cold` |
 
-The power row is judged by signoff on the transistors alone. The monitor bench gives 1.058 mW at tt, averaged over both measurements at 20 MHz from the supply, VREF and the input drivers. The controller runs in d_cosim there, so its own switching is not in that figure. The flow adds 0.1282 mW for the controller: OpenROAD's report_power on the routed controller with its extracted parasitics, at the kit's typical library (1.2 V, 25 C) and the 20 MHz clock, with each thermometer input toggling in a quarter of the cycles. The whole measurement thus takes 1.187 mW, within the specification's 1.2 mW.
+The power row is judged by signoff on the transistors alone. The monitor bench gives 1.058 mW at tt, averaged over both measurements at 20 MHz from the supply, VREF and the input drivers. The controller runs in d_cosim there, so its own switching is not in that figure. The flow adds 0.1282 mW for the controller: OpenROAD's report_power on the routed controller with its extracted parasitics, at the kit's typical library (1.2 V, 25 C) and the 20 MHz clock, with each thermometer input toggling in a quarter of the cycles. The whole measurement thus takes 1.186 mW, within the specification's 1.2 mW.
 
 Open rows, each with its reason from signoff/pending:
 
-- Largest distance of a comparator's threshold after a 1.6 ns conversion's own input step from its threshold with a steady input, both referred to VIN and the tap at the hold point: a comparator's threshold after a 1.6 ns pulse at the latest arrival lies 1.3 mV (0.19 LSB) above its threshold with a steady input at ss_hot, 0.13 LSB at tt, 0.15 LSB at ss_cold and 0.09 LSB at ff_cold (clean-clone run of e24d65d; tt from `signoff sim` once the search had 20 runs), against 0.1 LSB (threshold_shift bench, extracted core); attempt 1 (201c533, vbuf redesign: six tail units, 0.5 um pair, 24 load units, 9 um Miller cap) brought it from 2.05 LSB at ss_hot and 0.84 LSB at tt; the rest is alike on all fifteen comparators and follows the ladder's common-mode tail and the preamps' recovery (doc/design_notes.md).
-- Vbuf's settling to 0.1 LSB after a 1.6 ns pulse at the latest arrival, from the STOP edge, extracted core with the flash as load: vbuf_settle_ns on the extracted core is 15.6 ns at tt, 15.8 at ss_hot, 13.9 at ss_cold and 14.1 at ff_cold (core configuration's gain bench at 0e2f6ff) against the plan's 12 ns; the same deck on the schematic core reads 10.7 ns at ss_hot; after about 9 ns VIN follows the taps' common-mode tail (about 11 ns, held by the chains' channel wiring) through the preamps, so the ladder's settling budget below is the next attempt; attempt 1 is the vbuf redesign (from about 18 ns).
+- Vbuf's settling to 0.1 LSB after a 1.6 ns pulse at the latest arrival, from the STOP edge, extracted core with the flash as load: vbuf_settle_ns on the extracted core is 12.2 ns at tt, 13.6 at ss_hot, 12.3 at ss_cold and 13.8 at ff_cold (gain bench, `signoff sim` of each corner at e93613b) against the plan's 12 ns; attempt 1 is the vbuf redesign (from about 18 ns to 15.4 to 15.8 ns); attempt 2 moved vbuf's node N2 away from N1 and VIN in the layout (15.8 to 13.6 ns at ss_hot; design notes, Layout); attempt 3 swept the Miller cap from 9 to 11 um and the nulling resistor from 14 to 19 um in the extracted gain deck: a 10 um cap gave 11.5, 12.25, 13.3 and 12.2 ns (tt, ss_hot, ss_cold, ff_cold), a 10.5 um cap 11.7, 11.3, 13.5 and 12.1 ns, and no pair brought all four corners under 12 ns, so the 9 um cap stays; after the slew VIN rings at about 250 MHz and loses only about half of each swing a half period at ff_cold, which points at the nulling resistor's pole on N2 near the output pole, and with every one of vbuf's own parasitic caps removed the deck still reads 11.3 ns at ss_hot.
 
 The drawn core (pvc, vbuf and the ladder) is judged on its own by `signoff run signoff/core.toml`, which ended in SIGNOFF PASS. Its folders are below build/signoff/core/.
 
 | Check | Result | Status |
 |---|---|---|
 | DRC | core: no violation | pass |
-| LVS | core: 169 devices and 34 ports match | pass |
-| Area | 67,353 um2 | recorded |
-| Conversion gain, each segment of 0.4 to 1.6 ns (0.16 to 0.21 mV/ps) | 0.1645 mV/ps (0.1645 to 0.2045) at ss_cold, core extracted, pulse_conv and comparator schematic, `spec/gain/ss_cold` | met |
+| LVS | core: 153 devices and 34 ports match | pass |
+| Area | 65,267 um2 | recorded |
+| Conversion gain, each segment of 0.4 to 1.6 ns (0.16 to 0.21 mV/ps) | 0.1647 mV/ps (0.1647 to 0.2049) at ss_cold, core extracted, pulse_conv and comparator schematic, `spec/gain/ss_cold` | met |
 
 ## Plots
 
@@ -103,7 +102,7 @@ The drawn core (pvc, vbuf and the ladder) is judged on its own by `signoff run s
 
 ![Codes against the swept pulse width](datasheet_codes.png)
 
-*Thermometer count against the swept pulse width at the window the reference lands in: the transistors' sweep (spec/model/CORNER/sweep.csv of build/signoff/akimbo, the run of signoff/akimbo.toml) and the model's noise-free staircase from the same run's parameters.json. The largest transition error is 0.1514 LSB.*
+*Thermometer count against the swept pulse width at the window the reference lands in: the transistors' sweep (spec/model/CORNER/sweep.csv of build/signoff/akimbo, the run of signoff/akimbo.toml) and the model's noise-free staircase from the same run's parameters.json. The largest transition error is 0.1543 LSB.*
 
 ![Skew error of the model's draws](datasheet_skew_error.png)
 
