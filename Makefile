@@ -87,24 +87,29 @@ pytest:
 	python3 -m pytest -q tests
 
 # Every configuration runs at once, because the core's short run fits beside the monitor's
-# long one. Each log is printed whole when all have ended, and any exit but 0 fails.
+# long one. Each log is printed whole when its run has ended, and any exit but 0 fails.
+# Background runs ignore an interrupt, so the trap stops them with the recipe.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: all
+	@[ -n "$(SIGNOFF_CONFIGS)" ] || { echo "no signoff configuration"; exit 1; }
 	@mkdir -p build/logs
-	@for config in $(SIGNOFF_CONFIGS); do \
+	@pids=; \
+	trap 'kill $$pids 2>/dev/null; exit 1' INT TERM; \
+	for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  rm -f build/logs/signoff_$$name.rc; \
-	  ( signoff run $$config >build/logs/signoff_$$name.log 2>&1; echo $$? >build/logs/signoff_$$name.rc ) & \
+	  signoff run $$config >build/logs/signoff_$$name.log 2>&1 & \
+	  echo $$! >build/logs/signoff_$$name.pid; \
+	  pids="$$pids $$!"; \
 	done; \
-	wait; \
 	status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
+	  wait $$(cat build/logs/signoff_$$name.pid); \
+	  rc=$$?; \
 	  echo "== signoff run $$config"; \
 	  cat build/logs/signoff_$$name.log; \
-	  rc=$$(cat build/logs/signoff_$$name.rc 2>/dev/null || echo none); \
-	  [ "$$rc" = 0 ] || { echo "signoff run $$config exited with $$rc"; status=1; }; \
+	  [ $$rc -eq 0 ] || { echo "signoff run $$config exited with $$rc"; status=1; }; \
 	done; \
 	exit $$status
 

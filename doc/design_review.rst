@@ -203,12 +203,12 @@ Traces of the threshold_shift and gain decks at ss_hot on the extracted core (VI
      - Fix
      - Covered by
    * - R27
-     - The preamp's output pole (24 kOhm against about 165 fF) was some 4.3 ns at ss_hot, and every preamp starts the conversion about 0.8 V into overdrive because VIN waits at the reset level. At the hold point comparator 8's preamp output was still 12 mV short of its level with a steady input, which gave every threshold a 1.2 mV (0.19 LSB) shift.
+     - The preamp's output pole (its 24 kOhm load against about 165 fF) recovered with a time constant of about 4.3 ns at ss_hot, and every preamp starts the conversion about 0.8 V into overdrive because VIN waits at the reset level. At the hold point comparator 8's preamp output was still 12 mV short of its level with a steady input, which gave every threshold a shift of 1.1 to 1.3 mV (up to 0.19 LSB).
      - serious
      - The preamp's output caps are 5 um square instead of 7 um. Smaller ones let more of the latch's kickback through and shift the threshold the other way.
      - threshold_shift bench at every corner; offset bench at every corner and the crossings
    * - R28
-     - vbuf's first-stage output N2 ran beside N1 and VIN in the layout (22 fF and 13 fF), which added 2 to 3 ns to VIN's settling on the extracted core against the schematic.
+     - vbuf's first-stage output N2 ran beside N1 and VIN in the layout (22 fF and 13 fF), which added up to 3 ns to VIN's settling on the extracted core at tt and ss_hot and 0.2 ns at ff_cold.
      - moderate
      - N2 runs beside VSS or free tracks, and its riser has free slots on both sides. The settling budget is still missed by up to 1.8 ns and stays listed as open.
      - gain bench (vbuf_settle_ns) on the extracted core at every corner

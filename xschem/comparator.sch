@@ -32,10 +32,10 @@ T {24 kOhm puts the outputs
 near 0.3 V, 93 um2
 for matching} 195 640 0 0 0.2 0.2 {}
 T {38 fF takes the latch's
-kickback; more slows the
+kickback. More slows the
 recovery from overdrive} -415 650 0 1 0.2 0.2 {}
 T {38 fF takes the latch's
-kickback; more slows the
+kickback. More slows the
 recovery from overdrive} 415 650 0 0 0.2 0.2 {}
 T {drives the tail and
 reset gates} -890 538 0 0 0.2 0.2 {}

@@ -14,82 +14,82 @@ T {first inverter, drives
 only the second one} -1150 338 0 0 0.2 0.2 {}
 T {first inverter, drives
 only the second one} -1150 518 0 0 0.2 0.2 {}
-T {second inverter, scaled
-with the switch NMOS,
-edges near 1 ns} -870 338 0 0 0.2 0.2 {}
-T {second inverter, scaled
-with the switch NMOS,
-edges near 1 ns} -870 518 0 0 0.2 0.2 {}
+T {second inverter,
+drives the window's
+two switch gates} -870 338 0 0 0.2 0.2 {}
+T {second inverter,
+drives the window's
+two switch gates} -870 518 0 0 0.2 0.2 {}
 T {first inverter, drives
 only the second one} -1150 738 0 0 0.2 0.2 {}
 T {first inverter, drives
 only the second one} -1150 918 0 0 0.2 0.2 {}
-T {second inverter, scaled
-with the switch NMOS,
-edges near 1 ns} -870 738 0 0 0.2 0.2 {}
-T {second inverter, scaled
-with the switch NMOS,
-edges near 1 ns} -870 918 0 0 0.2 0.2 {}
+T {second inverter,
+drives the window's
+two switch gates} -870 738 0 0 0.2 0.2 {}
+T {second inverter,
+drives the window's
+two switch gates} -870 918 0 0 0.2 0.2 {}
 T {first inverter, drives
 only the second one} -1150 1138 0 0 0.2 0.2 {}
 T {first inverter, drives
 only the second one} -1150 1318 0 0 0.2 0.2 {}
-T {second inverter, scaled
-with the switch NMOS,
-edges near 1 ns} -870 1138 0 0 0.2 0.2 {}
-T {second inverter, scaled
-with the switch NMOS,
-edges near 1 ns} -870 1318 0 0 0.2 0.2 {}
+T {second inverter,
+drives the window's
+two switch gates} -870 1138 0 0 0.2 0.2 {}
+T {second inverter,
+drives the window's
+two switch gates} -870 1318 0 0 0.2 0.2 {}
 T {first inverter, drives
 only the second one} -1150 1538 0 0 0.2 0.2 {}
 T {first inverter, drives
 only the second one} -1150 1718 0 0 0.2 0.2 {}
-T {second inverter, scaled
-with the switch NMOS,
-edges near 1 ns} -870 1538 0 0 0.2 0.2 {}
-T {second inverter, scaled
-with the switch NMOS,
-edges near 1 ns} -870 1718 0 0 0.2 0.2 {}
+T {second inverter,
+drives the window's
+two switch gates} -870 1538 0 0 0.2 0.2 {}
+T {second inverter,
+drives the window's
+two switch gates} -870 1718 0 0 0.2 0.2 {}
 T {first inverter, drives
 only the second one} -1150 1938 0 0 0.2 0.2 {}
 T {first inverter, drives
 only the second one} -1150 2118 0 0 0.2 0.2 {}
-T {second inverter, scaled
-with the switch NMOS,
-edges near 1 ns} -870 1938 0 0 0.2 0.2 {}
-T {second inverter, scaled
-with the switch NMOS,
-edges near 1 ns} -870 2118 0 0 0.2 0.2 {}
+T {second inverter,
+drives the window's
+two switch gates} -870 1938 0 0 0.2 0.2 {}
+T {second inverter,
+drives the window's
+two switch gates} -870 2118 0 0 0.2 0.2 {}
 T {first inverter, drives
 only the second one} -1150 2338 0 0 0.2 0.2 {}
 T {first inverter, drives
 only the second one} -1150 2518 0 0 0.2 0.2 {}
-T {second inverter, scaled
-with the switch NMOS,
-edges near 1 ns} -870 2338 0 0 0.2 0.2 {}
-T {second inverter, scaled
-with the switch NMOS,
-edges near 1 ns} -870 2518 0 0 0.2 0.2 {}
+T {second inverter,
+drives the window's
+two switch gates} -870 2338 0 0 0.2 0.2 {}
+T {second inverter,
+drives the window's
+two switch gates} -870 2518 0 0 0.2 0.2 {}
 T {first inverter, drives
 only the second one} -1150 2738 0 0 0.2 0.2 {}
 T {first inverter, drives
 only the second one} -1150 2918 0 0 0.2 0.2 {}
-T {second inverter, scaled
-with the switch NMOS,
-edges near 1 ns} -870 2738 0 0 0.2 0.2 {}
-T {second inverter, scaled
-with the switch NMOS,
-edges near 1 ns} -870 2918 0 0 0.2 0.2 {}
+T {second inverter,
+drives the window's
+two switch gates} -870 2738 0 0 0.2 0.2 {}
+T {second inverter,
+drives the window's
+two switch gates} -870 2918 0 0 0.2 0.2 {}
 T {first inverter, drives
 only the second one} -1150 3138 0 0 0.2 0.2 {}
 T {first inverter, drives
 only the second one} -1150 3318 0 0 0.2 0.2 {}
-T {second inverter, scaled
-with the switch NMOS,
-edges near 1 ns} -870 3138 0 0 0.2 0.2 {}
-T {second inverter, scaled
-with the switch NMOS,
-edges near 1 ns} -870 3318 0 0 0.2 0.2 {}
+T {second inverter,
+drives the window's
+two switch gates} -870 3138 0 0 0.2 0.2 {}
+T {second inverter,
+drives the window's
+two switch gates} -870 3318 0 0 0.2 0.2 {}
 T {w = 1u, 1/8 of the RS width,
 so contact and sheet parts
 keep 8:1 at every corner} -130 460 0 1 0.2 0.2 {}

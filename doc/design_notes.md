@@ -54,7 +54,7 @@ Design failures met while building the monitor, each with its cause and its fix.
 
 **Offset figures move with the netlist's order.** The same comparator gave 1.03 to 1.11 mV before its schematic was redrawn and 1.03 to 1.44 mV after, and 1.41 or 1.60 mV at ff_hot_low with its two new caps written at two places in the netlist. The fixed seeds land on other devices when the order changes, so a 30-sample sigma scatters by about 13%.
 
-**Threshold shifted by the preamp's own recovery.** With 75 fF caps on its outputs the preamp's output pole was 24 kOhm against about 165 fF, some 4.3 ns at ss_hot. Before the pulse VIN sits at the reset level, far below the window's taps, so every preamp sits about 0.8 V into overdrive, and VIN crosses the middle taps only some 6 ns after STOP. A trace of comparator 8 in the threshold_shift deck at ss_hot (extracted core) showed its preamp output still rising at 4 mV/ns at the hold point, 12 mV short of its level with a steady input, while VIN minus its tap had stopped moving. That was the 1.2 mV (0.19 LSB) shift, alike on all fifteen comparators. Smaller caps speed the recovery but let more of the latch's kickback through, which pushes the shift the other way (-1.2 mV with no caps, -0.6 mV with 3 um caps at ss_hot). The caps are now 5 um square (about 38 fF), and the shift is 0.02 to 0.05 LSB at the four locked corners (threshold_shift bench, `signoff sim` of each corner). The offset sigma stays at 0.87 to 1.07 mV at the locked corners, and at the crossings it rises to 1.94 mV at ff_wcs_hot (1.72 before) and 1.54 mV at ff_hot_low (1.41 before), inside the 2 mV row. The noise estimate rises from 1.92 to 2.07 ps at ss_hot. The flash's kickback onto the taps peaks about a third higher (19 mV instead of 14 mV at ss_hot, ladder bench), and the taps' recovery from it moved by under 0.7 ns at every corner.
+**Threshold shifted by the preamp's own recovery.** With 75 fF caps on its outputs the preamp's output pole was its 24 kOhm load (more at ss_hot) against about 165 fF, and the recovery in the trace below fits a time constant of about 4.3 ns at ss_hot. Before the pulse VIN sits at the reset level, far below the window's taps, so every preamp sits about 0.8 V into overdrive, and VIN crosses the middle taps only some 6 ns after STOP. A trace of comparator 8 in the threshold_shift deck at ss_hot (extracted core) showed its preamp output still rising at 4 mV/ns at the hold point, 12 mV short of its level with a steady input, while VIN minus its tap had stopped moving. That was the shift of 1.1 to 1.3 mV (up to 0.19 LSB), alike on all fifteen comparators (threshold_shift bench in the clean-clone CI run of cbd0e32, which the trace copied). Smaller caps speed the recovery but let more of the latch's kickback through, which pushes the shift the other way (-1.2 mV with no caps, -0.6 mV with 3 um caps at ss_hot). The caps are now 5 um square (about 38 fF), and the shift is 0.02 to 0.05 LSB at the four locked corners (threshold_shift bench, `signoff sim` of each corner on the earlier layout, and 0.022 to 0.046 LSB in the clean-clone CI run of d017f8c). The offset sigma stays at 0.87 to 1.07 mV at the locked corners, and at the crossings it rises to 1.94 mV at ff_wcs_hot (1.72 before) and 1.54 mV at ff_hot_low (1.41 before), inside the 2 mV row (offset bench, `signoff sim` at e93613b, and `make crossings` at e44ca79). The noise estimate rises from 1.92 to 2.09 ps at ss_hot (clean-clone CI runs of 17ed0d9 and d017f8c). The flash's kickback onto the taps peaks about a third higher (19 mV instead of 14 mV at ss_hot), and the taps' recovery from it moved by under 0.7 ns at every corner (ladder bench, `signoff sim` at ad7a0b7 and e44ca79).
 
 ## Ladder
 
@@ -122,7 +122,7 @@ The hold levels of the gain bench move by up to 0.2 mV between step settings wit
 
 **RSTCAP delay doubled by wiring.** The delay chain's small inverters (0.3 to 1 um) drive nets that run along the channel tracks. In the first placement those nets carried 100 to 156 fF, and RSTCAP came so late that the gain bench's delay measure found no edge. With the clock logic placed first in its rows they carry 44 to 56 fF, and the extracted delay is 11.2 ns at tt, 15.4 to 16.0 ns at the slow corners and 8.4 ns at ff_cold (5.3 ns at tt on the schematic). The reset window at ss_cold is then about 9 ns, and the conversion after a lost STOP still comes within 1.05 mV of a clean one at every corner (overload_error_mv). Local wiring of the delay chain would bring the delay back towards the schematic's.
 
-**vbuf's high-impedance node beside N1 and VIN.** The extracted core settled VIN some 5 ns later than the schematic core. Removing parasitic caps group by group from the extracted netlist of the gain deck at ss_hot put it on vbuf's first-stage output N2: with all caps on N2 removed vbuf_settle_ns fell from 15.8 to 11.8 ns, with the caps between the vbuf and converter nets removed only to 14.8 ns. N2's tracks ran beside N1 in three channels and beside VIN in one, and its riser sat between theirs, which gave 22 fF to N1, 13 fF to VIN (across the nulling resistor), 7 fF to the tail node and 5 fF from the delay chain's node DN to NZ. N2 now runs beside VSS or a free track in every channel, its riser has free slots on both sides, and NZ's track is away from DN. N2 keeps 1.7 fF to N1 and 1 fF to VIN. vbuf_settle_ns on the extracted core is now 12.2 ns at tt, 13.6 at ss_hot, 12.3 at ss_cold and 13.8 at ff_cold, against 15.4, 15.8, 13.9 and 14.0 before (gain bench, `signoff sim` of each corner). The same deck with all of vbuf's own parasitic caps removed reads 11.3 ns at ss_hot, so most of what is left is vbuf itself.
+**vbuf's high-impedance node beside N1 and VIN.** The extracted core settled VIN some 5 ns later than the schematic core. Removing parasitic caps group by group from the extracted netlist of the gain deck at ss_hot put it on vbuf's first-stage output N2: with all caps on N2 removed vbuf_settle_ns fell from 15.8 to 11.8 ns, with the caps between the vbuf and converter nets removed only to 14.8 ns. N2's tracks ran beside N1 in three channels and beside VIN in one, and its riser sat between theirs, which gave 22 fF to N1, 13 fF to VIN (across the nulling resistor), 7 fF to the tail node and 5 fF from the delay chain's node DN to NZ. N2 now runs beside VSS or a free track in every channel, its riser has free slots on both sides, and NZ's track is away from DN. N2 keeps 1.7 fF to N1 and 1 fF to VIN. vbuf_settle_ns on the extracted core is now 12.2 ns at tt, 13.6 at ss_hot, 12.3 at ss_cold and 13.8 at ff_cold (gain bench, `signoff sim` of each corner at e93613b, and the same in the clean-clone CI run of d017f8c), against 15.4, 15.8, 13.9 and 14.0 ns in the clean-clone CI run of cbd0e32. The same deck with all of vbuf's own parasitic caps removed reads 11.3 ns at ss_hot, so most of what is left is vbuf itself.
 
 ## Model
 
@@ -152,12 +152,12 @@ The hold levels of the gain bench move by up to 0.2 mV between step settings wit
 
 **Smaller tap caps lengthen the kickback settling at the locked corners.** The ladder bench under mismatch (five seeds a corner at 1d7ffb6) shows what halving the tap caps cost. A window move now settles in 17.8 to 18.0 ns at tt, 15.6 to 15.7 ns at ff_cold and 20.2 to 20.5 ns at ss_hot and ss_cold, against 22.5 to 22.7 ns before at ss_cold and ff_cold, but the settling after the flash's kickback grew from 10.7 to 13.4 ns to 17.4 to 17.6 ns at tt and 18.5 to 18.7 ns at ff_cold, against the plan's 15 ns. The kick's peak grew to 25 mV at tt and 41 mV at ff_cold. The caps trade one budget against the other, so neither settling budget is met at every corner with either size. The monitor's codes stay right at every locked corner, and the agreement sweep and the model's tap shift include the kick as it is. A string of lower resistance, or shorter wiring on the chains, would shorten both and is the next thing to try.
 
-**Where the ss_hot lag sits.** A trace run of the model bench's front-end deck at ss_hot (extracted core, from the clean-clone run of 5b8558e, second 0.8 ns conversion at window 2, printing VCAP, VIN, RSTCAP, CLK and TAP8) shows that in that conversion VIN itself is settled at the decision. RSTCAP clears VCAP to about -5 mV and VIN falls to about 53 mV; after the pulse VCAP sits at 131 mV within 0.7 ns and creeps to 133.6 mV, while vbuf slews VIN from about 97 mV to 203.3 mV over the next 18 ns (about 9 mV/ns in its middle). VIN then reads 203.80 mV at the hold point and 203.83 mV at the CLK rise, so the hold level the model takes is the level at the decision. TAP8 is pulled from about 161.7 to 167.8 mV during the slew and is back to 166.4 mV at the CLK rise, 0.14 mV from its value at the hold point. The lag is therefore in the preamps, so the earlier reading above that the flash input was still rising into the decision held for the last 5 ns but not for the last 0.5 ns: they spend most of the 22 ns before the decision overdriven by tens of mV the other way while vbuf slews, and the thresholds measured with a steady input never see that recovery. The next attempt on the row measures the thresholds with the conversion's own input history, VCAP stepped from the reset level 22 ns ahead of the CLK rise, and refers each offset to VIN and the tap at the hold point so that the taps' shift is counted once. It was not built or run in this session.
+**Where the ss_hot lag sits.** A trace run of the model bench's front-end deck at ss_hot (extracted core, from the clean-clone run of 5b8558e, second 0.8 ns conversion at window 2, printing VCAP, VIN, RSTCAP, CLK and TAP8) shows that in that conversion VIN itself is settled at the decision. RSTCAP clears VCAP to about -5 mV and VIN falls to about 53 mV; after the pulse VCAP sits at 131 mV within 0.7 ns and creeps to 133.6 mV, while vbuf slews VIN from about 97 mV to 203.3 mV over the next 18 ns (about 9 mV/ns in its middle). VIN then reads 203.80 mV at the hold point and 203.83 mV at the CLK rise, so the hold level the model takes is the level at the decision. TAP8 is pulled from about 161.7 to 167.8 mV during the slew and is back to 166.4 mV at the CLK rise, 0.14 mV from its value at the hold point. The lag is therefore in the preamps, so the earlier reading above that the flash input was still rising into the decision held for the last 5 ns but not for the last 0.5 ns: they spend most of the 22 ns before the decision overdriven by tens of mV the other way while vbuf slews, and the thresholds measured with a steady input never see that recovery. The next attempt on the row measures the thresholds with the conversion's own input history, VCAP stepped from the reset level 22 ns ahead of the CLK rise, and refers each offset to VIN and the tap at the hold point so that the taps' shift is counted once. That deck is the threshold_shift bench, and it now shows the shift within its row (see Comparator).
 
-**Latches metastable at every operating point.** Every operating point leaves the flash's output latches at their metastable midpoint (about 0.59 V at tt), and they settle only in the transient. Moving the threshold deck's first CLK edge from 5 to 1 ns moved thresholds by up to 0.1 mV, so the decision's numerical floor is about 0.1 mV, well above the search's 10 uV width.
+**Latches metastable at every operating point.** Every operating point leaves the flash's output latches at their metastable midpoint (about 0.59 V at tt), and they settle only in the transient. Moving the threshold deck's first CLK edge from 5 to 1 ns moved thresholds by up to 0.1 mV (model bench's decks at c07e14d), so the decision's numerical floor is about 0.1 mV, well above the search's 10 uV width.
 
 **Front end needs one reset cycle.** Starting the first pulse pair right after the operating point read the 0.4 ns level 0.25 mV high. One reset cycle ahead of it is enough (two moved the levels by 0.02 mV).
 
 **Direct iteration kept on the noise bench.** Skipping direct iteration in the operating points moved the noise bench's own gain_mv_per_ps at ss_hot by 0.15%, through a different operating point in its conversion-gain run, so only the model's noise deck skips it. Its noise figures were identical at tt and ss_hot.
 
-**Agreement figure in sweep steps.** The agreement sweep is centred on the model's middle transition, so that transition's error is always an odd multiple of 0.05 LSB. At tt the transistors' transition sat 0.93 steps below the model's, and when the front end and threshold decks went to 200 ps steps the model's transitions moved by 0.35 ps (0.01 LSB), which crossed into the next step: transition_error_lsb at tt went from 0.05 to 0.15 LSB against the 0.5 LSB row, and at ss_hot from 0.0515 to 0.05. The 200 ps steps cut the model bench's CPU by about a third.
+**Agreement figure in sweep steps.** The agreement sweep is centred on the model's middle transition, so that transition's error lies close to an odd multiple of 0.05 LSB. At tt the transistors' transition sat 0.93 steps below the model's, and when the front end and threshold decks went to 200 ps steps the model's transitions moved by 0.35 ps (0.01 LSB), which crossed into the next step: transition_error_lsb at tt went from 0.05 to 0.15 LSB against the 0.5 LSB row, and at ss_hot from 0.0515 to 0.05 (model bench's decks at c07e14d, before and after). The 200 ps steps cut the model bench's CPU by about a third. With the later comparator and ladder changes the clean-clone CI run of d017f8c reads 0.15 LSB at tt, ss_hot and ff_cold and 0.05 LSB at ss_cold.
