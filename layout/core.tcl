@@ -125,7 +125,10 @@ proc channel {name base nets} {
     global track
     set index 0
     foreach net $nets {
-        set track($name,$net) [expr {$base + 0.45 + 0.6 * $index}]
+        # "free" leaves an empty track as spacing
+        if {$net ne "free"} {
+            set track($name,$net) [expr {$base + 0.45 + 0.6 * $index}]
+        }
         incr index
     }
     return [expr {$base + 0.6 * $index + 0.6}]
