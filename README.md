@@ -17,7 +17,7 @@ A pulse converter turns each START/STOP edge pair into one pulse, a pulse-to-vol
 
 | Port | Direction | Meaning |
 |---|---|---|
-| START, STOP | in | leading and trailing edges of one path's pulse (reference, data or clock), START 2 to 4 ns after CLK falls |
+| START, STOP | in | rising edges that mark the leading and trailing edges of one path's pulse (reference, data or clock), START 2 to 4 ns after CLK falls |
 | CLK | in | 20 MHz, 50% duty |
 | RST_N | in | asynchronous reset of the controller |
 | GO | in | a rising edge (low at one rising CLK edge, high at the next) starts a measurement; GO held high starts nothing more |
@@ -32,7 +32,7 @@ A pulse converter turns each START/STOP edge pair into one pulse, a pulse-to-vol
 | DONE | out | codes and flags valid, held until the next rising edge of GO |
 | VDD, VSS | | 1.08 to 1.32 V |
 
-START and STOP always frame one pulse from one path. The IP never sees the data and clock paths together: the SoC's test wrapper holds a selector that routes the reference, the data path or the clock path to START and STOP, and it follows PHASE. Wiring the data path to START and the clock path to STOP would convert the same interval twice, and SKEW would read 0 with no flag.
+START and STOP always frame one pulse from one path, each taken at its rising edge. The IP never sees the data and clock paths together: the SoC's test wrapper holds a selector that routes the reference, the data path or the clock path to START and STOP, and it follows PHASE. Wiring the data path to START and the clock path to STOP would convert the same interval twice, and SKEW would read 0 with no flag.
 
 ## Results
 
