@@ -54,7 +54,7 @@ xflash VIN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 
 
 .control
 set num_threads=1
-save VIN CLK RSTCAP VDD STOP TAP1 TAP9
+save VIN VCAP CLK RSTCAP VDD STOP TAP1 TAP9
 tran 20p 601n 0 100p
 
 * hold point 0.5 ns ahead of each CLK rise
@@ -69,6 +69,13 @@ meas tran hold_empty find v(VIN) at=599.5n
 meas tran tap9_empty find v(TAP9) at=599.5n
 meas tran tap1_empty find v(TAP1) at=599.5n
 
+* VCAP at the same points, for the share of vbuf in the gain
+meas tran vcap_0p4 find v(VCAP) at=149.5n
+meas tran vcap_0p7 find v(VCAP) at=199.5n
+meas tran vcap_1p0 find v(VCAP) at=249.5n
+meas tran vcap_1p3 find v(VCAP) at=299.5n
+meas tran vcap_1p6 find v(VCAP) at=349.5n
+
 * RSTCAP delay after the CLK rise, at least 3 ns at ff_cold
 let half = v(VDD)[0] / 2
 meas tran rstcap_delay trig v(CLK) val=$&half rise=4 targ v(RSTCAP) val=$&half rise=4
@@ -78,6 +85,11 @@ let hold_mv_0p7 = hold_0p7 * 1e3
 let hold_mv_1p0 = hold_1p0 * 1e3
 let hold_mv_1p3 = hold_1p3 * 1e3
 let hold_mv_1p6 = hold_1p6 * 1e3
+let vcap_hold_mv_0p4 = vcap_0p4 * 1e3
+let vcap_hold_mv_0p7 = vcap_0p7 * 1e3
+let vcap_hold_mv_1p0 = vcap_1p0 * 1e3
+let vcap_hold_mv_1p3 = vcap_1p3 * 1e3
+let vcap_hold_mv_1p6 = vcap_1p6 * 1e3
 let overload_error_mv = (hold_overload - hold_reference) * 1e3
 let rstcap_delay_ns = rstcap_delay * 1e9
 
@@ -102,6 +114,11 @@ echo "hold_mv_0p7 = $&hold_mv_0p7"
 echo "hold_mv_1p0 = $&hold_mv_1p0"
 echo "hold_mv_1p3 = $&hold_mv_1p3"
 echo "hold_mv_1p6 = $&hold_mv_1p6"
+echo "vcap_hold_mv_0p4 = $&vcap_hold_mv_0p4"
+echo "vcap_hold_mv_0p7 = $&vcap_hold_mv_0p7"
+echo "vcap_hold_mv_1p0 = $&vcap_hold_mv_1p0"
+echo "vcap_hold_mv_1p3 = $&vcap_hold_mv_1p3"
+echo "vcap_hold_mv_1p6 = $&vcap_hold_mv_1p6"
 echo "overload_error_mv = $&overload_error_mv"
 echo "rstcap_delay_ns = $&rstcap_delay_ns"
 echo "empty_level_mv = $&empty_level_mv"

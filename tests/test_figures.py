@@ -91,9 +91,32 @@ def test_one_refuses_missing_and_repeated():
 
 def test_post_gain_case():
     values = figures.read_values(os.path.join(CASES, "gain_run.log"))
+    lines = [line.split(" = ") for line in post_gain.compute(values)]
+    # VIN's segments first, then VCAP's
+    assert [name for name, _ in lines] == ["segment_gain"] * 4 + ["vcap_segment_gain"] * 4
+    gains = [float(value) for _, value in lines]
+    assert gains[:4] == pytest.approx([0.183, 0.18, 0.184, 0.182], abs=1e-6)
+    assert gains[4:] == pytest.approx([0.18, 0.17, 0.18, 0.19], abs=1e-6)
+
+
+def test_post_gain_vcap_known_ramp():
+    # 0.18 mV/ps at VIN and 0.2 mV/ps at VCAP, 54 and 60 mV per segment
+    values = {}
+    for index, width in enumerate(["0p4", "0p7", "1p0", "1p3", "1p6"]):
+        values["hold_mv_" + width] = [100.0 + 54.0 * index]
+        values["vcap_hold_mv_" + width] = [40.0 + 60.0 * index]
     lines = post_gain.compute(values)
-    gains = [float(line.split("=")[1]) for line in lines]
-    assert gains == pytest.approx([0.183, 0.18, 0.184, 0.182], abs=1e-6)
+    assert lines == ["segment_gain = 0.18000"] * 4 + ["vcap_segment_gain = 0.20000"] * 4
+
+
+def test_post_gain_needs_every_vcap_hold():
+    values = figures.read_values(os.path.join(CASES, "gain_run.log"))
+    del values["vcap_hold_mv_1p3"]
+    with pytest.raises(figures.BenchError):
+        post_gain.compute(values)
+    values = {name: found for name, found in values.items() if not name.startswith("vcap_")}
+    with pytest.raises(figures.BenchError):
+        post_gain.compute(values)
 
 
 def test_post_noise_case():
