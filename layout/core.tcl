@@ -3,8 +3,8 @@
 # hold cap side, re-centred on the extracted gain
 set chold_size 25.05
 
-# vbuf's nulling resistor, the tallest device of the hold-cap row
-set rz_length 17
+# vbuf's nulling resistor
+set rz_length 12
 
 set project [file dirname [file dirname [file normalize [info script]]]]
 file mkdir $project/build/layout
@@ -292,8 +292,9 @@ set vdd_x -3.3
 
 set y 0
 # N2 is vbuf's high-impedance node: its tracks and riser sit beside VSS or a free track,
-# away from N1, VIN, the bias nets and the clock nets
-set y [channel PC0 $y {N2 VSS N1 NB VBPC free VIN CS DUMP CKB CKD DNB DLY RSB NK1 RSTCAP}]
+# away from N1, VIN, the bias nets and the clock nets. VIN, the buffer's output, keeps a
+# free track on both sides, away from the tail node NT, the cascode node NC and CS.
+set y [channel PC0 $y {N2 VSS N1 NB VBPC free VIN free CS DUMP CKB CKD DNB DLY RSB NK1 RSTCAP}]
 set base [expr {$y + 0.6}]
 set x 0
 foreach {name w l nf drain gatenet source} {
@@ -308,9 +309,9 @@ foreach {name w l nf drain gatenet source} {
     xmswo 2 0.13 1 CS DUMP VSS
     xmbc2 2 1 1 NB NB VSS
     xmbc3 2 1 1 VBPC NB VSS
-    xmld1 2 1 1 N1 N1 VSS
-    xmld2 2 1 1 N2 N1 VSS
-    xmout 9 0.5 4 VSS N2 VIN
+    xmld1 2.5 1 1 N1 N1 VSS
+    xmld2 2.5 1 1 N2 N1 VSS
+    xmout 8.8 0.4 5 VSS N2 VIN
 } {
     set x [expr {[mos $name nmos $w $l $nf $x $base] + 0.6}]
     sd $name PC0 $drain $source
@@ -326,7 +327,7 @@ array unset gate_of
 
 # PMOS row: clock logic, mirror array, cascode and output stage sources
 
-set y [channel PC1s $y {VDD NX VBP NB OVR CS VBPC NT VIN NC DUMP CKB CKD DNB DLY RSB RSTCAP}]
+set y [channel PC1s $y {NT VDD NX VBP NB OVR CS VBPC free VIN free NC DUMP CKB CKD DNB DLY RSB RSTCAP}]
 set base [expr {$y + 0.6}]
 set x 0
 
@@ -365,12 +366,12 @@ for {set i 0} {$i < 45} {incr i} {
 set x [expr {[mos xmcas pmos 8 0.4 8 $x $base] + 0.6}]
 sd xmcas PC1s NX CS
 set gate_of(xmcas) VBPC
-foreach name {xmt1 xmt2 xmt3 xmt4 xmt5 xmt6} {
+foreach name {xmt1 xmt2 xmt3 xmt4} {
     set x [expr {[mos $name pmos 4 1 1 $x $base] + 0.6}]
     sd $name PC1s NT VDD
     set gate_of($name) VBP
 }
-for {set i 1} {$i <= 24} {incr i} {
+for {set i 1} {$i <= 26} {incr i} {
     set x [expr {[mos xmo$i pmos 4 1 1 $x $base] + 0.6}]
     sd xmo$i PC1s NC VDD
     set gate_of(xmo$i) VBP
@@ -389,7 +390,7 @@ array unset gate_of
 
 # hold-cap row: steering pair, reset, overload sense, input pair, resistors
 
-set y [channel PC2s $y {free N2 VSS VCAP CS OVR N1 NT CKD DN}]
+set y [channel PC2s $y {free N2 VSS VCAP CS OVR N1 free NT free CKD DN}]
 set base [expr {$y + 0.6}]
 set vcap_x 1.0
 set x 2.0
@@ -439,8 +440,8 @@ head xrdly$pieces bottom PC2s DN
 for {set i 1} {$i < $pieces} {incr i} {
     bridge xrdly$i xrdly[expr {$i + 1}] [expr {$i % 2 ? "top" : "bottom"}]
 }
-set y [expr {$base + $rz_length + 1.22 + 0.8}]
-set y [channel PC3 $y {VSS VDD VBP VBPC VCAP UPB UP RSTCAP VIN NT DN free NZ}]
+set y [expr {$base + max($rz_length, $piece_length) + 1.22 + 0.8}]
+set y [channel PC3 $y {NT VSS VDD VBP VBPC VCAP UPB UP RSTCAP free VIN free NZ free DN}]
 gate xmswc PC3 UPB
 gate xmswd PC3 UP
 gate xmrst PC3 RSTCAP
@@ -460,7 +461,7 @@ foreach {name side top bottom_net offset} [list \
         xcbp 20 VDD VBP 5 \
         xcbpc 14 VDD VBPC 5 \
         xcdly 10 DN VSS 2.5 \
-        xcc 9 NZ VIN 2.5] {
+        xcc 10 NZ VIN 2.5] {
     set x [expr {[cmim $name $side $x $base] + 1.5}]
     plate $name PC3 $top -$offset
     bottom $name PC3 $bottom_net $offset
@@ -478,6 +479,7 @@ foreach {net channels} {
     VBPC {PC0 PC1s PC2g PC3}
     free {}
     VIN {PC0 PC1s PC3}
+    free {}
     CS {PC0 PC1s PC2s}
     DUMP {PC0 PC1g PC1s}
     CKB {PC0 PC1g PC1s PC2g}
