@@ -50,7 +50,7 @@ def stdcells():
     return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
-def write_deck(folder, name, source, header, netlist, replace=None, drop=()):
+def write_deck(folder, name, source, header, netlist, replace=None, drop=(), title="model bench"):
     """A deck for this corner: the bench's body after signoff's models and cells.
 
     The body's own .include of the core is dropped, since the netlist holds this run's core,
@@ -76,7 +76,7 @@ def write_deck(folder, name, source, header, netlist, replace=None, drop=()):
         raise BenchError(f"{source}: no line {next(iter(replace))!r}")
     if drop:
         raise BenchError(f"{source}: no line {next(iter(drop))!r}")
-    text = [f"* akimbo-gauge model bench: {name}",
+    text = [f"* akimbo-gauge {title}: {name}",
             f".include {header}",
             f".include {stdcells()}",
             f".include {netlist}",

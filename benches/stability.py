@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 from figures import BenchError, one, read_values  # noqa: E402
-from model_bench import FLASH, check_log, run_decks, stdcells  # noqa: E402
+import model_bench  # noqa: E402
+from model_bench import check_log, run_decks  # noqa: E402
 
 BODY = ROOT / "benches" / "stability.sp"
 LEVELS = (0.07, 0.20, 0.30)
@@ -86,20 +87,8 @@ def measurement_lines(source=BODY):
 def write_deck(folder, level, header, netlist, source=BODY):
     """A deck at one hold level: signoff's header, the kit's cells, the broken netlist and the flash,
     then the body with its own .include lines left out."""
-    body = [line for line in Path(source).read_text().splitlines()[1:]
-            if not line.startswith(".include ../netlist/")]
-    if body.count(LEVEL_LINE) != 1:
-        raise BenchError(f"{source}: no single line {LEVEL_LINE!r}")
-    body[body.index(LEVEL_LINE)] = f".param vcap_level={level}"
-    text = [f"* akimbo-gauge stability: VCAP at {level} V",
-            f".include {header}",
-            f".include {stdcells()}",
-            f".include {netlist}",
-            f".include {FLASH}",
-            *body]
-    deck = folder / f"{level_name(level)}.sp"
-    deck.write_text("\n".join(text) + "\n")
-    return deck
+    return model_bench.write_deck(folder, level_name(level), source, header, netlist,
+                                  replace={LEVEL_LINE: f".param vcap_level={level}"}, title="stability")
 
 
 def read_log(path):
