@@ -29,7 +29,7 @@ LABELS = {
     "skew_typ": "150 ps skew error, typical",
     "skew_corners": "150 ps skew error, every corner",
     "power": "Power of a whole measurement at 20 MHz",
-    "buffer_stability": "vbuf phase margin with the flash as load",
+    "buffer_stability": "vbuf phase margin with the flash as load, loop broken at its feedback input, worst over VCAP 0.07, 0.20 and 0.30 V in all eight windows",
     "comparator_offset": "Comparator offset sigma",
     "time_noise": "Time noise, estimate from .noise",
     "time_noise_stretch": "Time noise, stretch goal",
@@ -137,7 +137,7 @@ def section_titles(root):
         quoted = listing([f'"{section}"' for section in sections])
         sentences.append((relative, title, quoted))
     crossings, mismatch, check = sentences
-    return (f'`make crossings` runs the block benches at five crossings of process, temperature, supply and '
+    return (f'`make crossings` runs the block benches at six crossings of process, temperature, supply and '
             f'passives, recorded in "{crossings[1]}" ({crossings[0]}), sections {crossings[2]}. '
             f'`make mc` runs fixed-seed mismatch samples of the comparator, the ladder and the whole monitor, '
             f'recorded in "{mismatch[1]}" ({mismatch[0]}), sections {mismatch[2]}. '

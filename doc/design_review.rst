@@ -210,5 +210,30 @@ Traces of the threshold_shift and gain decks at ss_hot on the extracted core (VI
    * - R28
      - vbuf's first-stage output N2 ran beside N1 and VIN in the layout (22 fF and 13 fF), which added up to 3 ns to VIN's settling on the extracted core at tt and ss_hot and 0.2 ns at ff_cold.
      - moderate
-     - N2 runs beside VSS or free tracks, and its riser has free slots on both sides. The settling budget is still missed by up to 1.8 ns and stays listed as open.
+     - N2 runs beside VSS or free tracks, and its riser has free slots on both sides. The settling budget was still missed by up to 1.8 ns until R45's fix.
      - gain bench (vbuf_settle_ns) on the extracted core at every corner
+
+Sixth round
+-----------
+
+A stability bench that reads vbuf's loop gain at a break of its feedback input, and crossings at fast MOS with best-case passives and 125 C, showed R45 and R46. R29 to R44 belong to the review of the plan's calibrated gain, which is not built yet. No limit changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R45
+     - With VIN above or below every tap, vbuf's true margin was 36 to 54 deg.
+     - serious
+     - Smaller tail, larger Miller cap, shorter nulling resistor, VIN routed away from NT.
+     - stability bench, every corner
+   * - R46
+     - At ff, bcs, 125 C vbuf's gain near 0.1 V was 1.08, so the first segment read 0.222 mV/ps.
+     - minor
+     - Wider mirror and output device keep its devices saturated there.
+     - gain bench, crossings

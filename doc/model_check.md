@@ -8,39 +8,42 @@ ngspice draws mismatch in netlist order, so one seed gives the monitor deck and 
 
 | Corner | Seed | Measurement | Recorded codes | Model codes | Recorded SKEW | Model SKEW | Recorded SKEW in noisy repeats |
 |---|---|---|---|---|---|---|---|
-| ss_hot | 1 | first | 36/35/38 | 37/35/38 | +3 | +3 | 72% |
-| ss_hot | 1 | second | 36/38/35 | 37/38/35 | -3 | -3 | 70% |
-| ss_hot | 2 | first | 37/35/39 | 37/35/39 | +4 | +4 | 100% |
-| ss_hot | 2 | second | 37/39/35 | 37/39/35 | -4 | -4 | 100% |
-| ss_hot | 3 | first | 36/34/38 | 36/34/38 | +4 | +4 | 100% |
-| ss_hot | 3 | second | 35/38/34 | 36/38/34 | -4 | -4 | 100% |
-| ss_hot | 4 | first | 37/36/39 | 37/35/39 | +3 | +4 | 0% |
-| ss_hot | 4 | second | 37/39/36 | 37/39/35 | -3 | -4 | 0% |
-| ss_hot | 5 | first | 36/35/38 | 36/35/38 | +3 | +3 | 100% |
-| ss_hot | 5 | second | 36/38/35 | 36/38/35 | -3 | -3 | 100% |
+| ss_hot | 1 | first | 36/35/38 | 36/35/38 | +3 | +3 | 83% |
+| ss_hot | 1 | second | 36/38/35 | 36/38/35 | -3 | -3 | 84% |
+| ss_hot | 2 | first | 35/34/37 | 35/33/37 | +3 | +4 | 28% |
+| ss_hot | 2 | second | 35/37/34 | 35/37/33 | -3 | -4 | 31% |
+| ss_hot | 3 | first | 37/35/39 | 37/35/38 | +4 | +3 | 38% |
+| ss_hot | 3 | second | 37/39/35 | 37/38/35 | -4 | -3 | 38% |
+| ss_hot | 4 | first | 35/34/38 | 36/34/38 | +4 | +4 | 100% |
+| ss_hot | 4 | second | 35/38/34 | 36/38/34 | -4 | -4 | 100% |
+| ss_hot | 5 | first | 36/34/38 | 36/34/37 | +4 | +3 | 3% |
+| ss_hot | 5 | second | 36/38/34 | 36/37/34 | -4 | -3 | 3% |
 | tt | 1 | first | 37/35/39 | 37/35/39 | +4 | +4 | 100% |
 | tt | 1 | second | 37/39/35 | 37/39/35 | -4 | -4 | 100% |
-| tt | 2 | first | 38/36/40 | 37/35/40 | +4 | +5 | 0% |
-| tt | 2 | second | 38/40/36 | 37/40/35 | -4 | -5 | 0% |
-| tt | 3 | first | 36/35/39 | 37/34/39 | +4 | +5 | 51% |
-| tt | 3 | second | 36/39/35 | 37/39/34 | -4 | -5 | 50% |
-| tt | 4 | first | 38/36/41 | 38/36/40 | +5 | +4 | 0% |
-| tt | 4 | second | 38/41/36 | 38/40/36 | -5 | -4 | 0% |
-| tt | 5 | first | 37/35/39 | 37/35/39 | +4 | +4 | 100% |
-| tt | 5 | second | 37/39/35 | 37/39/35 | -4 | -4 | 100% |
+| tt | 2 | first | 36/34/38 | 36/34/38 | +4 | +4 | 100% |
+| tt | 2 | second | 36/38/34 | 36/38/34 | -4 | -4 | 100% |
+| tt | 3 | first | 38/36/39 | 38/36/40 | +3 | +4 | 0% |
+| tt | 3 | second | 38/39/36 | 38/40/36 | -3 | -4 | 0% |
+| tt | 4 | first | 36/34/38 | 36/35/39 | +4 | +4 | 84% |
+| tt | 4 | second | 36/38/34 | 36/39/35 | -4 | -4 | 84% |
+| tt | 5 | first | 37/34/39 | 36/35/39 | +5 | +4 | 39% |
+| tt | 5 | second | 36/39/34 | 36/39/35 | -5 | -4 | 38% |
 
 ## Misses
 
-- ss_hot seed 1, first: CODE_REF differ (recorded 36/35/38, SKEW +3; model 37/35/38, SKEW +3)
-- ss_hot seed 1, second: CODE_REF differ (recorded 36/38/35, SKEW -3; model 37/38/35, SKEW -3)
-- ss_hot seed 3, second: CODE_REF differ (recorded 35/38/34, SKEW -4; model 36/38/34, SKEW -4)
-- ss_hot seed 4, first: CODE_DATA, SKEW differ (recorded 37/36/39, SKEW +3; model 37/35/39, SKEW +4)
-- ss_hot seed 4, second: CODE_CLOCK, SKEW differ (recorded 37/39/36, SKEW -3; model 37/39/35, SKEW -4)
-- tt seed 2, first: CODE_REF, CODE_DATA, SKEW differ (recorded 38/36/40, SKEW +4; model 37/35/40, SKEW +5)
-- tt seed 2, second: CODE_REF, CODE_CLOCK, SKEW differ (recorded 38/40/36, SKEW -4; model 37/40/35, SKEW -5)
-- tt seed 3, first: CODE_REF, CODE_DATA, SKEW differ (recorded 36/35/39, SKEW +4; model 37/34/39, SKEW +5)
-- tt seed 3, second: CODE_REF, CODE_CLOCK, SKEW differ (recorded 36/39/35, SKEW -4; model 37/39/34, SKEW -5)
-- tt seed 4, first: CODE_CLOCK, SKEW differ (recorded 38/36/41, SKEW +5; model 38/36/40, SKEW +4)
-- tt seed 4, second: CODE_DATA, SKEW differ (recorded 38/41/36, SKEW -5; model 38/40/36, SKEW -4)
+- ss_hot seed 2, first: CODE_DATA, SKEW differ (recorded 35/34/37, SKEW +3; model 35/33/37, SKEW +4)
+- ss_hot seed 2, second: CODE_CLOCK, SKEW differ (recorded 35/37/34, SKEW -3; model 35/37/33, SKEW -4)
+- ss_hot seed 3, first: CODE_CLOCK, SKEW differ (recorded 37/35/39, SKEW +4; model 37/35/38, SKEW +3)
+- ss_hot seed 3, second: CODE_DATA, SKEW differ (recorded 37/39/35, SKEW -4; model 37/38/35, SKEW -3)
+- ss_hot seed 4, first: CODE_REF differ (recorded 35/34/38, SKEW +4; model 36/34/38, SKEW +4)
+- ss_hot seed 4, second: CODE_REF differ (recorded 35/38/34, SKEW -4; model 36/38/34, SKEW -4)
+- ss_hot seed 5, first: CODE_CLOCK, SKEW differ (recorded 36/34/38, SKEW +4; model 36/34/37, SKEW +3)
+- ss_hot seed 5, second: CODE_DATA, SKEW differ (recorded 36/38/34, SKEW -4; model 36/37/34, SKEW -3)
+- tt seed 3, first: CODE_CLOCK, SKEW differ (recorded 38/36/39, SKEW +3; model 38/36/40, SKEW +4)
+- tt seed 3, second: CODE_DATA, SKEW differ (recorded 38/39/36, SKEW -3; model 38/40/36, SKEW -4)
+- tt seed 4, first: CODE_DATA, CODE_CLOCK differ (recorded 36/34/38, SKEW +4; model 36/35/39, SKEW +4)
+- tt seed 4, second: CODE_DATA, CODE_CLOCK differ (recorded 36/38/34, SKEW -4; model 36/39/35, SKEW -4)
+- tt seed 5, first: CODE_REF, CODE_DATA, SKEW differ (recorded 37/34/39, SKEW +5; model 36/35/39, SKEW +4)
+- tt seed 5, second: CODE_CLOCK, SKEW differ (recorded 36/39/34, SKEW -5; model 36/39/35, SKEW -4)
 
-9 of 20 measurements read the same codes and SKEW in the model and on the transistors, and 12 of 20 the same SKEW.
+6 of 20 measurements read the same codes and SKEW in the model and on the transistors, and 10 of 20 the same SKEW.
