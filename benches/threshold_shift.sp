@@ -127,7 +127,10 @@ foreach case $cases
         let value = shift[$j - 1]
         alter vshift$j dc = $&value
       end
-      tran 20p 31n 0 100p
+
+      * At 100 ps the hold level scattered by up to 0.4 mV between runs as the shift sources
+      * changed the integrator's steps, more than the 0.15 mV brackets, so a search could not close.
+      tran 20p 31n 0 50p
 
       * decisions, read 4 ns after the CLK rise
       let half = v(VDD)[length(v(VDD)) - 1] / 2

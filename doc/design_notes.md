@@ -152,6 +152,8 @@ The hold levels of the gain bench move by up to 0.2 mV between step settings wit
 
 **Threshold search that did not close.** The threshold-shift bench bisects all fifteen comparators at once on VIN - TAP at the hold point, which it measures anew in each run. With the faster vbuf the measured difference moved a little from run to run at tt, and one bracket was still wider than 0.15 mV after 14 runs, so the bench stopped with an error in the clean-clone run of e24d65d. It now allows 20 runs, and tt closed at 0.13 LSB.
 
+**Threshold search stuck on the hold level's scatter.** With the redesigned vbuf the dynamic search at tt again failed to close within 20 runs in the clean-clone CI run of 79bbc29. A trace of the search printed each run's brackets and VIN at the hold point. After nine runs the brackets were 0.1 to 0.4 mV wide, but VIN and VCAP moved by up to 0.42 mV from run to run, so each run's aim missed every bracket by more than its width and all fifteen comparators flipped together, one way or the other. The scatter is the integrator's: with the same deck and the shift sources stepped by 0.1 mV, VIN at the hold point moved by 0.2 mV with no trend at a 100 ps maximum step, and not at all at 50 ps, which costs about a quarter more time. The bench now runs at 50 ps, and the search closes in 18 to 20 runs with a shift of 0.026 to 0.076 LSB (threshold_shift bench, `signoff sim` of each corner on 79bbc29 with the 50 ps step).
+
 **Model against the monitor's mismatch draws.** `make model-check` at 653de90 set the model against the ten monitor draws of doc/mismatch.md, which make mc recorded at a646020, before the tap caps were halved. SKEW agrees in 10 of 20 measurements, and the codes in 1. The model mostly reads CODE_REF one code high, and at ss_hot it reads one code high on the data and clock pulses too, which is the settling into the decision that the agreement sweep shows there. The draws of the monitor deck and of the block decks are different instances at one seed, so one code of difference is within what the offsets alone allow, and every miss is listed in doc/model_check.md. On the design of 2a98679, after vbuf's redesign, `make mc` and `make model-check` give the same codes and SKEW in 6 of 20 measurements and the same SKEW in 10 of 20, against 9 and 12 of 20 on the design of e44ca79. Every miss is one code, with the model above the transistors about as often as below them.
 
 **Smaller tap caps lengthen the kickback settling at the locked corners.** The ladder bench under mismatch (five seeds a corner at 1d7ffb6) shows what halving the tap caps cost. A window move now settles in 17.8 to 18.0 ns at tt, 15.6 to 15.7 ns at ff_cold and 20.2 to 20.5 ns at ss_hot and ss_cold, against 22.5 to 22.7 ns before at ss_cold and ff_cold, but the settling after the flash's kickback grew from 10.7 to 13.4 ns to 17.4 to 17.6 ns at tt and 18.5 to 18.7 ns at ff_cold, against the plan's 15 ns. The kick's peak grew to 25 mV at tt and 41 mV at ff_cold. The caps trade one budget against the other, so neither settling budget is met at every corner with either size. The monitor's codes stay right at every locked corner, and the agreement sweep and the model's tap shift include the kick as it is. A string of lower resistance, or shorter wiring on the chains, would shorten both and is the next thing to try.
