@@ -329,8 +329,7 @@ def gain_levels(run):
         holds = runs.hold_levels(path)
         gains = runs.segment_gains(runs.GAIN_WIDTHS_NS, holds)
         printed = sorted(value.value for value in run.values if value.row == "gain" and value.corner == corner)
-        if len(printed) != len(gains) or not all(
-                runs.agree(computed, value, 1e-4) for computed, value in zip(sorted(gains), printed)):
+        if not runs.same_values(gains, printed, 1e-4):
             raise InputError(f"{path}: the hold levels do not give the segment gains of values.csv at {corner}")
         levels[corner] = (runs.GAIN_WIDTHS_NS, holds)
     return row, levels

@@ -260,6 +260,15 @@ def agree(computed, printed, tolerance):
     return abs(computed - printed) <= tolerance * max(1.0, abs(printed))
 
 
+def same_values(computed, printed, tolerance):
+    """Whether a run's printed values are the computed ones. values.csv lists a value that a
+    bench printed twice at one corner only once, so each side is matched against the other."""
+    if not computed or not printed:
+        return False
+    return (all(any(agree(value, found, tolerance) for found in printed) for value in computed)
+            and all(any(agree(value, found, tolerance) for value in computed) for found in printed))
+
+
 # run folders
 
 def run_folders(spec, bench, corner, sampled):

@@ -119,6 +119,16 @@ def test_segment_gains_from_hold_levels():
         runs.segment_gains([0.7, 0.4], [181.0, 127.0])
 
 
+def test_repeated_segment_gain_is_listed_once():
+    # ss_hot gave 0.16834 twice, and values.csv holds it once
+    computed = [0.16834, 0.16834, 0.16750, 0.16905]
+    assert runs.same_values(computed, [0.1675, 0.16834, 0.16905], 1e-4)
+    assert runs.same_values(list(reversed(computed)), [0.16905, 0.16834, 0.1675], 1e-4)
+    assert not runs.same_values(computed, [0.1675, 0.16905], 1e-4)
+    assert not runs.same_values(computed, [0.1675, 0.16834, 0.16905, 0.3367], 1e-4)
+    assert not runs.same_values([], [0.1675], 1e-4)
+
+
 def test_power_sum():
     assert runs.power_total(0.9395, 0.1265) == pytest.approx(1.066)
     log = runs.read_log(CASES / "flow_command.log")
