@@ -3,13 +3,13 @@
 
 akimbo-gauge is an interface-skew monitor IP for IHP SG13G2. It converts the width of one pulse at a time into a code with a 37.5 ps LSB, and the skew between a data-path pulse and a clock-path pulse is the difference of their two codes. It works from -40 to 125 C at a supply of 1.08 to 1.32 V, so a low-cost tester or an in-field self-test can read DDR setup and hold margin without strobe scanning.
 
-A pulse converter turns each START/STOP edge pair into one pulse. The pulse-to-voltage converter charges a 1 pF cap_cmim with about 185 uA for the pulse's width, and a unity-gain buffer copies the held voltage to a 4-bit flash of fifteen comparators. The flash reads against a 16-segment rppd sub-ladder that spans two coarse segments of an rppd string, and the sub-ladder is slid along the string in eight windows. A 3-step binary search against a known reference pulse places the window, so fifteen comparators cover the whole range of 0.4 to 1.6 ns. The search controller is SystemVerilog on the kit's standard cells.
+A pulse converter turns each START/STOP edge pair into one pulse. The pulse-to-voltage converter charges a 1 pF cap_cmim with about 185 uA for the pulse's width, and a unity-gain buffer copies the held voltage to a 4-bit flash of fifteen comparators. The flash reads against a 16-segment rppd sub-ladder that spans two coarse segments of an rppd string, and the sub-ladder is slid along the string in eight windows. A 3-step binary search against a known reference pulse places the window, so the window can be placed anywhere in the range of 0.4 to 1.6 ns. The search controller is SystemVerilog on the kit's standard cells.
 
 ## Ports
 
 | Port | Direction | Meaning |
 |---|---|---|
-| START, STOP | in | leading and trailing edges of one path's pulse (reference, data or clock), START 2 to 4 ns after CLK falls |
+| START, STOP | in | rising edges that mark the leading and trailing edges of one path's pulse (reference, data or clock), START 2 to 4 ns after CLK falls |
 | CLK | in | 20 MHz, 50% duty |
 | RST_N | in | asynchronous reset of the controller |
 | GO | in | a rising edge (low at one rising CLK edge, high at the next) starts a measurement; GO held high starts nothing more |
@@ -24,7 +24,7 @@ A pulse converter turns each START/STOP edge pair into one pulse. The pulse-to-v
 | DONE | out | codes and flags valid, held until the next rising edge of GO |
 | VDD, VSS | | 1.08 to 1.32 V |
 
-START and STOP are the leading and trailing edges of one path's pulse. The SoC's test wrapper holds a selector that routes the reference, the data path or the clock path to START and STOP, as PHASE announces. Never wire the data path to START and the clock path to STOP: the IP would then convert the same interval twice, and SKEW would read 0 with no flag.
+START and STOP are taken at their rising edges, which mark the leading and trailing edges of one path's pulse. The SoC's test wrapper holds a selector that routes the reference, the data path or the clock path to START and STOP, as PHASE announces. Never wire the data path to START and the clock path to STOP: the IP would then convert the same interval twice, and SKEW would read 0 with no flag.
 
 ## Operation
 
@@ -43,6 +43,8 @@ A measurement starts on a rising edge of GO, that is GO low at one rising CLK ed
 
 PHASE names SEARCH1's reference pulse from the rising edge that sees GO high, and each later pulse from the rising edge at the end of the conversion before it. It returns to 0 at the rising edge before DONE rises. DONE falls at the first falling edge of the measurement and rises six clock periods (300 ns) later, and the codes, the flags and DONE are then held until the next rising edge of GO. A GO held high starts nothing more.
 
+The data and clock pulses must lie within the window that the reference places, so the reference pulse is chosen near their widths. The monitor bench uses a 1.075 ns reference with 1.00 and 1.15 ns pulses.
+
 ![Timing of one measurement with CAL high](datasheet_timing.png)
 
 *Timing of one measurement with CAL high, drawn from the controller's sequence. PHASE moves at the rising edges, half a period ahead of SEL and of its pulse, except that window 4 for the first search step goes out with its announcement. Every pulse is shorter than 1.6 ns and is drawn wider.*
@@ -55,44 +57,42 @@ After power-up the bias lines must settle before the first conversion. They star
 
 ## Results
 
-Every figure below comes from the last runs of `make test`. `signoff run signoff/akimbo.toml` ended in SIGNOFF OPEN, and its run folders are given below build/signoff/akimbo/. The run folders record no commit. When this datasheet was generated, `git rev-parse HEAD` gave `d017f8c45909d607d55c9ff8ad5afc7a33c8272c`, with no local changes to tracked files. Every one of the 17 inputs that signoff hashed for that run (decks, netlists and the core's GDS) is unchanged in this tree. The corners are those of the specification: tt (tt, 1.2 V, 27 C), ss_hot (ss, 1.08 V, 125 C, wcs passives), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_cold (ff, 1.32 V, -40 C, bcs passives). Where a row holds at several corners, the figure is the worst one, followed by the range over every corner. The source column gives each cell of the row's run as the run's own cell list records it (extracted layout or schematic), because signoff labels a run with any schematic cell as schematic. The kit's buffers at the logic boundaries are left out of that column.
+Every figure below comes from the last runs of `make test`. `signoff run signoff/akimbo.toml` ended in SIGNOFF PASS, and its run folders are given below build/signoff/akimbo/. The run folders record no commit. When this datasheet was generated, `git rev-parse HEAD` gave `d68d238e2145350a6da4c9c1202ddf573685dad7`, with no local changes to tracked files. Every one of the 16 inputs that signoff hashed for that run (decks, netlists and the core's GDS) is unchanged in this tree. The corners are those of the specification: tt (tt, 1.2 V, 27 C), ss_hot (ss, 1.08 V, 125 C, wcs passives), ss_cold (ss, 1.08 V, -40 C, wcs passives) and ff_cold (ff, 1.32 V, -40 C, bcs passives). Where a row holds at several corners, the figure is the worst one, followed by the range over every corner. The source column gives each cell of the row's run as the run's own cell list records it (extracted layout or schematic), because signoff labels a run with any schematic cell as schematic. The kit's buffers at the logic boundaries are left out of that column.
 
 | Row | Limit | Figure | Where | Status | Source | Run |
 |---|---|---|---|---|---|---|
-| Conversion gain, each segment of 0.4 to 1.6 ns | 0.16 to 0.21 mV/ps | 0.2047 mV/ps (0.1656 to 0.2047) | ff_cold | met | core extracted, pulse_conv and comparator schematic | `spec/gain/ff_cold` |
-| 150 ps skew error, typical | 45 ps or less | 37.5 ps | tt | met | core extracted, pulse_conv and comparator schematic | `spec/monitor/tt` |
+| Conversion gain, each segment of 0.4 to 1.6 ns | 0.16 to 0.21 mV/ps | 0.1634 mV/ps (0.1634 to 0.2035) | ss_cold | met | core extracted, pulse_conv and comparator schematic | `spec/gain/ss_cold` |
+| 150 ps skew error, typical | 45 ps or less | 37.5 ps (0 to 37.5) | tt | met | core extracted, pulse_conv and comparator schematic | `spec/monitor/tt` |
 | 150 ps skew error, every corner | 65 ps or less | 37.5 ps (0 to 37.5) | tt | met | core extracted, pulse_conv and comparator schematic | `spec/monitor/tt` |
-| Power of a whole measurement at 20 MHz | 1.2 mW or less | 1.058 + 0.1282 = 1.186 mW | tt | met | core extracted, pulse_conv and comparator schematic, controller from the flow | `spec/monitor/tt` and `spec/flow/tt` |
-| vbuf phase margin with the flash as load | 60 deg or more | 62.79 deg (62.79 to 69.8) | ff_cold | met | core extracted, comparator schematic | `spec/stability/ff_cold` |
+| Power of a whole measurement at 20 MHz | 1.2 mW or less | 1.057 + 0.1282 = 1.185 mW | tt | met | core extracted, pulse_conv and comparator schematic, controller from the flow | `spec/monitor/tt` and `spec/flow/tt` |
+| vbuf phase margin with the flash as load, loop broken at its feedback input, worst over VCAP 0.07, 0.20 and 0.30 V in all eight windows | 60 deg or more | 71.32 deg (71.32 to 81.65) | ff_cold | met | core extracted, comparator schematic | `spec/stability/ff_cold` |
 | Comparator offset sigma, 30 fixed-seed samples | 2 mV or less | 1.074 mV (0.8735 to 1.074) | ff_cold, sigma of 30 samples | met | comparator schematic | `spec/offset/ff_cold_sample_1 to ff_cold_sample_30` |
-| Time noise, estimate from .noise | 5 ps or less | 2.088 ps | ss_hot | met | core extracted, pulse_conv and comparator schematic | `spec/noise/ss_hot` |
-| Time noise, stretch goal | 3 ps or less | 2.088 ps | ss_hot | met (stretch) | core extracted, pulse_conv and comparator schematic | `spec/noise/ss_hot` |
-| 150 ps skew error at 3 sigma, 1000 model draws | 2 LSB or less | 2 LSB (1 to 2) | ss_cold sample 2 | met | model, from runs of core extracted, comparator and pulse_conv schematic | `spec/model/ss_cold_sample_2` |
-| Model against transistors, code transitions | 0.5 LSB or less | 0.1543 LSB (0.0529 to 0.1543) | ss_hot | met | model, from runs of core extracted, comparator and pulse_conv schematic | `spec/model/ss_hot` |
+| Time noise, estimate from .noise | 5 ps or less | 2.086 ps | ss_hot | met | core extracted, pulse_conv and comparator schematic | `spec/noise/ss_hot` |
+| Time noise, stretch goal | 3 ps or less | 2.086 ps | ss_hot | met (stretch) | core extracted, pulse_conv and comparator schematic | `spec/noise/ss_hot` |
+| 150 ps skew error at 3 sigma, 1000 model draws | 2 LSB or less | 2 LSB (1 to 2) | ss_hot sample 1 | met | model, from runs of core extracted, comparator and pulse_conv schematic | `spec/model/ss_hot_sample_1` |
+| Model against transistors, code transitions | 0.5 LSB or less | 0.1527 LSB (0.05 to 0.1527) | ff_cold | met | model, from runs of core extracted, comparator and pulse_conv schematic | `spec/model/ff_cold` |
 | Controller bench mismatches | 0 | 0 | logic simulation | met | RTL in Verilator | `spec/controller/tt` |
 | Outputs unknown after reset | 0 | 0 | logic simulation | met | RTL in Icarus | `spec/reset/tt` |
 | Controller in the stock flow, routing violations | 0 | 0 | routed layout | met | routed controller, stock OpenROAD flow | `spec/flow/tt` |
 | Controller in the stock flow, worst setup slack | 0 ns or more | 0.987 ns | slow library (1.08 V, 125 C) | met | routed controller, stock OpenROAD flow | `spec/flow/tt` |
 | Controller in the stock flow, worst hold slack | 0 ns or more | 0.144 ns | fast library (1.32 V, -40 C) | met | routed controller, stock OpenROAD flow | `spec/flow/tt` |
-| Largest distance of a comparator's threshold after a 1.6 ns conversion's own input step from its threshold with a steady input, both referred to VIN and the tap at the hold point | 0.1 LSB or less | 0.04555 LSB (0.02236 to 0.04555) | ff_cold | met | core extracted, pulse_conv and comparator schematic | `spec/threshold_shift/ff_cold` |
-| Vbuf's settling to 0.1 LSB after a 1.6 ns pulse at the latest arrival, from the STOP edge, extracted core with the flash as load | 12 ns or less | 13.77 ns (12.19 to 13.77) | ff_cold | open, missed | core extracted, pulse_conv and comparator schematic | `spec/gain/ff_cold` |
-| Flash input of a conversion with no pulse, against one coarse segment, so that a dead path reads below code 12 | 1.3 q or less | 1.034 q (0.8704 to 1.034) | ss_hot | met | core extracted, pulse_conv and comparator schematic | `spec/gain/ss_hot` |
-| Flash input of a 0.4 ns pulse at the latest arrival, against one coarse segment, so that no legal pulse reads below code 16 | 2 q or more | 2.223 q (2.223 to 2.45) | ss_cold | met | core extracted, pulse_conv and comparator schematic | `spec/gain/ss_cold` |
+| Largest distance of a comparator's threshold after a 1.6 ns conversion's own input step from its threshold with a steady input, both referred to VIN and the tap at the hold point | 0.1 LSB or less | 0.07564 LSB (0.02632 to 0.07564) | ss_hot | met | core extracted, pulse_conv and comparator schematic | `spec/threshold_shift/ss_hot` |
+| Vbuf's settling to 0.1 LSB after a 1.6 ns pulse at the latest arrival, from the STOP edge, extracted core with the flash as load | 12 ns or less | 11.69 ns (9.046 to 11.69) | ss_hot | met | core extracted, pulse_conv and comparator schematic | `spec/gain/ss_hot` |
+| Flash input of a conversion with no pulse, against one coarse segment, so that a dead path reads below code 12 | 1.3 q or less | 1.228 q (0.8558 to 1.228) | ss_hot | met | core extracted, pulse_conv and comparator schematic | `spec/gain/ss_hot` |
+| Flash input of a 0.4 ns pulse at the latest arrival, against one coarse segment, so that no legal pulse reads below code 16 | 2 q or more | 2.133 q (2.133 to 2.448) | ss_cold | met | core extracted, pulse_conv and comparator schematic | `spec/gain/ss_cold` |
 
-The power row is judged by signoff on the transistors alone. The monitor bench gives 1.058 mW at tt, averaged over both measurements at 20 MHz from the supply, VREF and the input drivers. The controller runs in d_cosim there, so its own switching is not in that figure. The flow adds 0.1282 mW for the controller: OpenROAD's report_power on the routed controller with its extracted parasitics, at the kit's typical library (1.2 V, 25 C) and the 20 MHz clock, with each thermometer input toggling in a quarter of the cycles. The whole measurement thus takes 1.186 mW, within the specification's 1.2 mW.
+The power row is judged by signoff on the transistors alone. The monitor bench gives 1.057 mW at tt, averaged over both measurements at 20 MHz from the supply, VREF and the input drivers. The controller runs in d_cosim there, so its own switching is not in that figure. The flow adds 0.1282 mW for the controller: OpenROAD's report_power on the routed controller with its extracted parasitics, at the kit's typical library (1.2 V, 25 C) and the 20 MHz clock, with each thermometer input toggling in a quarter of the cycles. The whole measurement thus takes 1.185 mW, within the specification's 1.2 mW.
 
-Open rows, each with its reason from signoff/pending:
-
-- Vbuf's settling to 0.1 LSB after a 1.6 ns pulse at the latest arrival, from the STOP edge, extracted core with the flash as load: vbuf_settle_ns on the extracted core is 12.2 ns at tt, 13.6 at ss_hot, 12.3 at ss_cold and 13.8 at ff_cold (gain bench, `signoff sim` of each corner at e93613b) against the plan's 12 ns; attempt 1 is the vbuf redesign (from about 18 ns to 15.4 to 15.8 ns); attempt 2 moved vbuf's node N2 away from N1 and VIN in the layout (15.8 to 13.6 ns at ss_hot; design notes, Layout); attempt 3 swept the Miller cap from 9 to 11 um and the nulling resistor from 14 to 19 um in the extracted gain deck: a 10 um cap gave 11.5, 12.25, 13.3 and 12.2 ns (tt, ss_hot, ss_cold, ff_cold), a 10.5 um cap 11.7, 11.3, 13.5 and 12.1 ns, and no pair brought all four corners under 12 ns, so the 9 um cap stays; after the slew VIN rings at about 250 MHz and loses only about half of each swing a half period at ff_cold, which points at the nulling resistor's pole on N2 near the output pole, and with every one of vbuf's own parasitic caps removed the deck still reads 11.3 ns at ss_hot.
+No row is open.
 
 The drawn core (pvc, vbuf and the ladder) is judged on its own by `signoff run signoff/core.toml`, which ended in SIGNOFF PASS. Its folders are below build/signoff/core/.
 
 | Check | Result | Status |
 |---|---|---|
 | DRC | core: no violation | pass |
-| LVS | core: 153 devices and 34 ports match | pass |
-| Area | 65,267 um2 | recorded |
-| Conversion gain, each segment of 0.4 to 1.6 ns (0.16 to 0.21 mV/ps) | 0.1647 mV/ps (0.1647 to 0.2049) at ss_cold, core extracted, pulse_conv and comparator schematic, `spec/gain/ss_cold` | met |
+| LVS | core: 154 devices and 34 ports match | pass |
+| Area | 65,187 um2 | recorded |
+| Conversion gain, each segment of 0.4 to 1.6 ns (0.16 to 0.21 mV/ps) | 0.1635 mV/ps (0.1635 to 0.2031) at ss_cold, core extracted, pulse_conv and comparator schematic, `spec/gain/ss_cold` | met |
 
 ## Plots
 
@@ -102,7 +102,7 @@ The drawn core (pvc, vbuf and the ladder) is judged on its own by `signoff run s
 
 ![Codes against the swept pulse width](datasheet_codes.png)
 
-*Thermometer count against the swept pulse width at the window the reference lands in: the transistors' sweep (spec/model/CORNER/sweep.csv of build/signoff/akimbo, the run of signoff/akimbo.toml) and the model's noise-free staircase from the same run's parameters.json. The largest transition error is 0.1543 LSB.*
+*Thermometer count against the swept pulse width at the window the reference lands in: the transistors' sweep (spec/model/CORNER/sweep.csv of build/signoff/akimbo, the run of signoff/akimbo.toml) and the model's noise-free staircase from the same run's parameters.json. The largest transition error is 0.1527 LSB.*
 
 ![Skew error of the model's draws](datasheet_skew_error.png)
 
@@ -118,4 +118,4 @@ The drawn core (pvc, vbuf and the ladder) is judged on its own by `signoff run s
 
 ## Figures outside CI
 
-Three records are made outside CI and are not repeated here. `make crossings` runs the block benches at five crossings of process, temperature, supply and passives, recorded in "Crossings" (doc/crossings.md), sections "Figures at each crossing" and "Against the rows". `make mc` runs fixed-seed mismatch samples of the comparator, the ladder and the whole monitor, recorded in "Mismatch runs" (doc/mismatch.md), sections "Comparator offset", "Ladder tap error" and "Whole monitor". `make model-check` sets the model against those monitor draws, in "Model against the monitor's mismatch draws" (doc/model_check.md), with its misses listed in section "Misses".
+Three records are made outside CI and are not repeated here. `make crossings` runs the block benches at six crossings of process, temperature, supply and passives, recorded in "Crossings" (doc/crossings.md), sections "Figures at each crossing" and "Against the rows". `make mc` runs fixed-seed mismatch samples of the comparator, the ladder and the whole monitor, recorded in "Mismatch runs" (doc/mismatch.md), sections "Comparator offset", "Ladder tap error" and "Whole monitor". `make model-check` sets the model against those monitor draws, in "Model against the monitor's mismatch draws" (doc/model_check.md), with its misses listed in section "Misses".
