@@ -10,6 +10,10 @@ from pathlib import Path
 from figures import BenchError, read_values
 from post_gain import WIDTHS_NS
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from datasheet.runs import same_values  # noqa: E402
+
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 PASSIVES = ["res", "cap", "hbt"]
 CROSSINGS_TOML = Path(__file__).resolve().parent / "crossings.toml"
@@ -71,8 +75,8 @@ def read_gains(post_log, judged):
     if len(vin) != segments or len(vcap) != segments:
         raise BenchError(f"{post_log} holds {len(vin)} segment_gain and {len(vcap)} vcap_segment_gain lines, "
                          f"expected {segments} of each")
-    if len(judged) != segments or not all(
-            math.isclose(printed, found, abs_tol=1e-5) for printed, found in zip(sorted(vin), sorted(judged))):
+    # values.csv lists a gain that one crossing printed twice only once
+    if not same_values(vin, judged, 1e-5):
         raise BenchError(f"{post_log} does not give the gain figures of values.csv")
     return vin, vcap
 

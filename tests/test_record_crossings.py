@@ -18,7 +18,8 @@ CORNERS = CASE / "crossings.toml"
 
 def test_values_per_crossing():
     figures, units, netlists = record_crossings.read_rows(CASE / "values.csv")
-    assert figures["gain"] == {"ff_bcs_hot_low": [0.22, 0.18, 0.16, 0.17], "ss_bcs_cold": [0.20] * 4}
+    # signoff lists a value that a crossing printed four times once
+    assert figures["gain"] == {"ff_bcs_hot_low": [0.22, 0.18, 0.16, 0.17], "ss_bcs_cold": [0.20]}
     assert figures["comparator_offset"] == {"ff_bcs_hot_low": [2.5]}
     assert units["gain"] == "mV/ps" and netlists == {"schematic"}
 
@@ -69,6 +70,22 @@ def test_missing_corner_entry_fails(tmp_path):
         record_crossings.record(CASE, corners)
     with pytest.raises(BenchError):
         record_crossings.record(CASE, tmp_path / "missing.toml")
+
+
+def test_a_repeated_gain_is_matched_however_often_it_is_listed(tmp_path):
+    shutil.copytree(CASE, tmp_path / "spec")
+    values = tmp_path / "spec" / "values.csv"
+    text = values.read_text()
+    line = "gain,ss_bcs_cold,0.20,mV/ps,schematic\n"
+    values.write_text(text.replace(line, line * 4))
+    assert "| ss_bcs_cold | VIN | 0.2 | 0.2 | 0.2 | 0.2 |" in record_crossings.record(tmp_path / "spec", CORNERS)
+    # a judged value that the post.log does not give, in either order
+    values.write_text(text.replace(line, line + "gain,ss_bcs_cold,0.40,mV/ps,schematic\n"))
+    with pytest.raises(BenchError):
+        record_crossings.record(tmp_path / "spec", CORNERS)
+    values.write_text(text.replace(line, "gain,ss_bcs_cold,0.40,mV/ps,schematic\n" + line))
+    with pytest.raises(BenchError):
+        record_crossings.record(tmp_path / "spec", CORNERS)
 
 
 def test_missing_vcap_line_fails(tmp_path):
