@@ -106,14 +106,18 @@ def run_deck(deck):
     name = os.path.relpath(deck, os.environ.get("SIGNOFF_DIR", deck.parent))
     print(f"note: {name} took {usage.ru_utime + usage.ru_stime:.1f} s of CPU in "
           f"{time.monotonic() - started:.1f} s", flush=True)
-    text = log.read_text()
     if status != 0:
         raise BenchError(f"{deck.name}: ngspice exited with {status}")
-    check_log(deck.name, text)
+    return read_log(log, deck.name)
+
+
+def read_log(log, name):
+    """Values of a deck's log, which must hold no ngspice error."""
+    check_log(name, Path(log).read_text(errors="replace"))
     try:
         return read_values(log)
     except BenchError as error:
-        raise BenchError(f"{deck.name}: {error}") from None
+        raise BenchError(f"{name}: {error}") from None
 
 
 def need(values, name, deck):

@@ -8,9 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from figures import BenchError, one, read_values  # noqa: E402
+from figures import BenchError, one  # noqa: E402
 import model_bench  # noqa: E402
-from model_bench import check_log, run_decks  # noqa: E402
+from model_bench import run_decks  # noqa: E402
 
 BODY = ROOT / "benches" / "stability.sp"
 LEVELS = (0.07, 0.20, 0.30)
@@ -89,13 +89,6 @@ def write_deck(folder, level, header, netlist, source=BODY):
     then the body with its own .include lines left out."""
     return model_bench.write_deck(folder, level_name(level), source, header, netlist,
                                   replace={LEVEL_LINE: f".param vcap_level={level}"}, title="stability")
-
-
-def read_log(path):
-    """Values of a deck's log, which must hold no ngspice error."""
-    path = Path(path)
-    check_log(path.name, path.read_text(errors="replace"))
-    return read_values(path)
 
 
 @dataclass

@@ -55,7 +55,7 @@ xtbuf14 TB14 T14 VDD 0 sg13g2_buf_1
 xtbuf15 TB15 T15 VDD 0 sg13g2_buf_1
 
 * loop break at vbuf's feedback input
-* The netlist copy takes the gates of vbuf's feedback pair off VIN and puts them on the global
+* The netlist copy takes the gates of vbuf's feedback fingers off VIN and puts them on the global
 * node vbuf_loop. The 0 V source closes the loop again, and the two injections follow
 * Middlebrook: one run drives vinj, the other drives iinj into VIN.
 vinj vbuf_loop VIN dc 0 ac 1

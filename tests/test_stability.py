@@ -252,7 +252,7 @@ def recorded_points():
     found = []
     for level in bench.LEVELS:
         log = RECORDED / f"{bench.level_name(level)}.log"
-        found += bench.points(bench.read_log(log), level, log.name)
+        found += bench.points(bench.model_bench.read_log(log, log.name), level, log.name)
     return found
 
 
@@ -287,7 +287,7 @@ def test_a_missing_point_fails(tmp_path):
     log.write_text("".join(line for line in log.read_text().splitlines(keepends=True)
                            if not line.startswith("margin_deg_7 =")))
     with pytest.raises(bench.BenchError, match="margin_deg_7"):
-        bench.points(bench.read_log(log), LEVEL, log.name)
+        bench.points(bench.model_bench.read_log(log, log.name), LEVEL, log.name)
 
 
 def test_a_nan_fails(tmp_path):
@@ -297,7 +297,7 @@ def test_a_nan_fails(tmp_path):
     end = text.index("\n", start)
     log.write_text(text[:start] + "margin_deg_3 = nan" + text[end:])
     with pytest.raises(bench.BenchError, match="margin_deg_3"):
-        bench.read_log(log)
+        bench.model_bench.read_log(log, log.name)
 
 
 @pytest.mark.parametrize("line", ["Error: no such vector vbuf_loop", " meas ac unity_hz when loop_mag=1 fall=1 failed!",
@@ -306,4 +306,4 @@ def test_an_ngspice_error_fails(tmp_path, line):
     log = copy_recorded(tmp_path)
     log.write_text(log.read_text().replace("margin_deg_0 =", f"{line}\nmargin_deg_0 =", 1))
     with pytest.raises(bench.BenchError):
-        bench.read_log(log)
+        bench.model_bench.read_log(log, log.name)
