@@ -34,13 +34,13 @@ Design failures met while building the monitor, each with its cause and its fix.
 
 **No compensation brings vbuf under 12 ns at every corner.** After the N2 reroute (see Layout) vbuf_settle_ns reads 12.2 to 13.8 ns on the extracted core. A trace at ff_cold shows a 21% overshoot and then a ring at about 250 MHz that loses only about half of each swing a half period, and ss_hot shows a slower second lobe of 2.8 mV about 12 ns after STOP. The nulling resistor (about 10 kOhm) and the 140 fF or so on N2 put a pole near 110 MHz, close to the output pole, which fits the ring. Sweeping the Miller cap from 9 to 11 um and the resistor from 14 to 19 um in the extracted gain deck moved the corners against each other: a 10 um cap gave 11.5, 12.25, 13.3 and 12.2 ns at tt, ss_hot, ss_cold and ff_cold, a 10.5 um cap 11.7, 11.3, 13.5 and 12.1 ns, and a shorter resistor helped ff_cold and hurt ss_hot. The measure is the last time VIN leaves a 0.68 mV band, so one ring peak more or less moves it by 2 ns. The 9 um cap stayed, and the budget was listed as open. The ring was the low phase margin that the closed-loop stability bench had hidden, and the compensation below brings the settling under 12 ns.
 
-**vbuf's phase margin read from the closed loop.** The stability bench took vbuf's loop gain from the closed loop as VIN / (VCAP - VIN), which holds only when the output follows the differential input alone, and it held VIN among the selected window's taps only. With VCAP driven, the non-inverting input's own path and the common mode move too, and the figure read 8 to 12 deg high. The bench now moves the gates of vbuf's feedback fingers to their own node in a copy of the netlist and reads the loop gain there by double injection, at VCAP 0.07, 0.20 and 0.30 V in all eight windows. On the extracted core it gave 36.0 deg at ss_cold (VCAP 0.20 V, window 7), 47.0 at tt, 53.7 at ss_hot and 40.7 at ff_cold (`signoff sim` of each corner at 01ca758), where the old bench had read 62.8 to 69.8 deg. The worst points had VIN below or above every tap. There the preamps' VIN-side devices carry the whole tail or none of it, the flash loads vbuf least, and the unity-gain frequency rose to about 235 MHz at ss_cold, within a factor of two of the mirror pole at N1, the tail node and the nulling resistor's pole on N2. The 9 kOhm resistor put its zero near 140 MHz, which helped only a heavy load. The schematic gave 44.7 deg at the same point, and most of the other 9 deg came from VIN running beside the tail node NT (34 fF) and the cascode node NC (20 fF). vbuf's tail now has four units (20 uA) and its pull-up 26 (130 uA), so its current is unchanged, with a 10 um Miller cap (about 150 fF) and a 12 um nulling resistor (about 6.2 kOhm). VIN keeps a free track on both sides in every channel and beside its riser, which took its coupling to NT to 2.3 fF and its own wiring from 114 to 82 fF. The sizes were chosen on the schematic with the old extraction's wiring caps added as lumped caps, which reproduced the extracted margins within 1 deg. The worst margin is now 71.3 deg at ff_cold, 74.8 at tt, 75.9 at ss_hot and 81.6 at ss_cold, each at VCAP 0.30 V in window 5, and it moves by under 5 deg between windows. The overshoot after a 1.6 ns pulse fell from 20 to 69 mV to under 1 mV, so vbuf_settle_ns, which no compensation of the old vbuf brought under 12 ns, reads 9.05, 11.69, 10.86 and 9.48 ns at tt, ss_hot, ss_cold and ff_cold (gain bench, `signoff sim` of each corner at 2a98679). A 9.5 um cap overshot by 4.8 to 6.3 mV at ff_cold, past the 0.68 mV band, and a 10.5 um cap took 13.5 ns at ss_hot. The crossings do not judge the settling, and there it reads 8.1 to 14.6 ns, above 12 ns at the three hot crossings with best-case passives (13.6 ns at ff_bcs_hot_low and ss_bcs_hot, 14.6 ns at ff_bcs_hot), while the margin there is 66.4 to 80.1 deg (`make crossings` on the design of 2a98679).
+**vbuf's phase margin read from the closed loop.** The stability bench took vbuf's loop gain from the closed loop as VIN / (VCAP - VIN), which holds only when the output follows the differential input alone, and it held VIN among the selected window's taps only. With VCAP driven, the non-inverting input's own path and the common mode move too, and the figure read 8 to 12 deg high. The bench now moves the gates of vbuf's feedback fingers to their own node in a copy of the netlist and reads the loop gain there by double injection, at VCAP 0.07, 0.20 and 0.30 V in all eight windows. On the extracted core it gave 36.0 deg at ss_cold (VCAP 0.20 V, window 7), 47.0 at tt, 53.7 at ss_hot and 40.7 at ff_cold (`signoff sim` of each corner at 01ca758), where the old bench had read 62.8 to 69.8 deg (clean-clone CI run of d017f8c). The worst points had VIN below or above every tap. There the preamps' VIN-side devices carry the whole tail or none of it, the flash loads vbuf least, and the unity-gain frequency rose to about 235 MHz at ss_cold, within a factor of two of the mirror pole at N1, the tail node and the nulling resistor's pole on N2. The 9 kOhm resistor put its zero near 140 MHz, which helped only a heavy load. The schematic gave 44.7 deg at the same point (`signoff sim --schematic` at 01ca758), and most of the other 9 deg came from VIN running beside the tail node NT (34 fF) and the cascode node NC (20 fF). vbuf's tail now has four units (20 uA) and its pull-up 26 (130 uA), so its current is unchanged, with a 10 um Miller cap (about 150 fF) and a 12 um nulling resistor (about 6.2 kOhm). VIN keeps a free track on both sides in every channel and beside its riser, which took its coupling to NT to 2.3 fF and its own wiring from 114 to 82 fF. The sizes were chosen on the schematic with the old extraction's wiring caps added as lumped caps, which reproduced the extracted margins within 1 deg. The worst margin is now 71.3 deg at ff_cold, 74.8 at tt, 75.9 at ss_hot and 81.6 at ss_cold, each at VCAP 0.30 V in window 5, and it moves by under 5 deg between windows. In a short deck of the gain bench's last two conversions the overshoot after a 1.6 ns pulse fell from 21 to 69 mV (old vbuf, schematic with the old extraction's wiring caps lumped) to under 0.7 mV (new vbuf, extracted), so vbuf_settle_ns, which no compensation of the old vbuf brought under 12 ns, reads 9.05, 11.69, 10.86 and 9.48 ns at tt, ss_hot, ss_cold and ff_cold (stability and gain benches, `signoff sim` of each corner at 2a98679, and the same in the clean-clone CI run of 30a8c68). A 9.5 um cap overshot by 4.8 to 6.3 mV at ff_cold, past the 0.68 mV band, and a 10.5 um cap took 13.5 ns at ss_hot. The crossings do not judge the settling, and there it reads 8.1 to 14.6 ns, above 12 ns at the three hot crossings with best-case passives (13.6 ns at ff_bcs_hot_low and ss_bcs_hot, 14.6 ns at ff_bcs_hot), while the margin there is 66.4 to 80.1 deg (`make crossings` on the design of 2a98679).
 
 **vbuf's gain above 1 at the bottom of its range.** At fast MOS, best-case passives and 125 C the 0.4 to 0.7 ns segment read 0.2219 mV/ps at 1.32 V and 0.2202 at 1.08 V, while VCAP's own segments there lay at 0.2053 to 0.2078 (gain bench at the two new crossings, `signoff sim` at a906976). vbuf's incremental gain over that segment was 1.079, and its loop gain near a 0.07 V hold level about 22. An operating point at 1.08 V, 125 C and VCAP 76 mV showed three devices at the edge of saturation. The 2u/1u mirror held N1 at 0.41 V, which left the feedback-side input device 0.15 V against 0.21 V of saturation. The output device sat in triode with VIN at 0.14 V, and the mirror's output device had 0.26 V against 0.27 V, because N2 is the output device's gate. As the loop gain fell toward the bottom, VIN fell below VCAP plus the offset, which is a gain above 1. A wider mirror alone lowers N1 but sends the VCAP-side input device into triode near 0 V, which raises the offset toward the bottom instead and lifted the empty-cap level to 80 mV (1.46q) at ss_hot with a 4u/1u mirror. A 2.5u/1u mirror with the four tail units, which keep the pair nearer weak inversion, and a 44u/0.4u output device, whose lower gate voltage keeps the VCAP-side input device and MLD2 saturated, bring the incremental gain over the first segment to 0.999 at ff, bcs, 1.32 V, 125 C, where the segments now read 0.2037 to 0.2065 mV/ps. vbuf's offset at a 0.20 V hold level (a DC sweep with the flash as load) is now about 49 mV at the cold corners and 66 mV at ss_hot, against 55 and 73 mV before, so the 0.4 ns level now reads 2.13q at ss_cold and the empty cap 1.23q at ss_hot, against 2.22q to 2.45q and 0.87q to 1.03q over the corners before, both inside their rows (gain bench, `signoff sim` of each corner at 2a98679).
 
 **First search step low at ss_hot.** In the whole monitor at ss_hot the first search step read code 33 where the reference conversion read 37, so the search ended in window 3, REF read t = 13 and CAL_ERR was raised in the first measurement. A trace of VCAP, VIN, VBP, VBPC and the taps through the first conversions (monitor deck at a820874, extracted core) showed VCAP 22% low in the first step, 0.143 V against 0.182 V for the same 1.075 ns pulse in REF. The cascode bias VBPC was still at 0.36 V against its 0.14 V, so the charging source had too little headroom. The 10 ns supply ramp pulls VBP and VBPC up to about 0.95 V through their decoupling caps and the gates on them. VBP then comes down with the 20 uA reference and VBPC with its 5 uA sink, which gives about 4 mV/ns into the 1 pF or so on VBPC once vbuf's cascode gate had joined it. VBPC needed some 300 ns. The cascode-bias cap is now 14 um square instead of 20 um, half the area, and the monitor bench holds reset until 230 ns and sees the first GO at 250 ns, which the datasheet gives as the power-up wait. In the same deck with the smaller cap VBPC is still 50 mV high 200 ns after the ramp starts and within 10 mV of its level at about 230 ns, some 50 ns before the first pulse. Its 5 uA sink is mirrored from VBP, so VBPC hardly moves until VBP has come down. With the new timing the search ends in window 4 with t = 4 at ss_hot and in window 3 with t = 10 at ss_cold, CAL_ERR is low in both measurements, and SKEW reads +3 and -3 (`signoff sim` of the monitor at both corners). The gain rows are unchanged (core configuration, 0.1645 to 0.2045 mV/ps). At ss_hot the first step still read code 39 against the reference's 36, which was the ladder's move from window 0 to 4 (see Ladder).
 
-**The flash's preamp tails kick VBP.** The same trace shows the reference conversion of the second measurement, which follows an empty conversion, 2.9 mV (0.4 LSB) below the first measurement's reference at ss_hot. VBP sat 1.8 mV higher at its pulse. Each VIN step moves the fifteen preamp tail nodes, and their 75 tail units couple that into VBP, which also biases the charging source and recovers through the 20 uA diode in some 30 ns. With the flash's VBP on an ideal source the difference fell to 1.4 mV, and a 30 kOhm series resistor to the flash made the power-up far slower. SKEW takes data and clock from conversions that each follow a converted pulse, so the skew rows keep it, but the reference code can move by one between a search and a reused window. The case is listed as open.
+**The flash's preamp tails kick VBP.** The same trace shows the reference conversion of the second measurement, which follows an empty conversion, 2.9 mV (0.4 LSB) below the first measurement's reference at ss_hot. VBP sat 1.8 mV higher at its pulse. Each VIN step moves the fifteen preamp tail nodes, and their 75 tail units couple that into VBP, which also biases the charging source and recovers through the 20 uA diode in some 30 ns. With the flash's VBP on an ideal source the difference fell to 1.4 mV, and a 30 kOhm series resistor to the flash made the power-up far slower. SKEW takes data and clock from conversions that each follow a converted pulse, so the skew rows keep it, but the reference code can move by one between a search and a reused window. With the redesigned vbuf the difference is 2.3 mV at VIN and 2.1 mV at VCAP, with the taps 1.3 mV lower too (the monitor deck of the clean-clone CI run of 30a8c68 at ss_hot, traced at the two REF hold points), and the case is listed as open.
 
 ## Comparator
 
@@ -152,7 +152,7 @@ The hold levels of the gain bench move by up to 0.2 mV between step settings wit
 
 **Threshold search that did not close.** The threshold-shift bench bisects all fifteen comparators at once on VIN - TAP at the hold point, which it measures anew in each run. With the faster vbuf the measured difference moved a little from run to run at tt, and one bracket was still wider than 0.15 mV after 14 runs, so the bench stopped with an error in the clean-clone run of e24d65d. It now allows 20 runs, and tt closed at 0.13 LSB.
 
-**Threshold search stuck on the hold level's scatter.** With the redesigned vbuf the dynamic search at tt again failed to close within 20 runs in the clean-clone CI run of 79bbc29. A trace of the search printed each run's brackets and VIN at the hold point. After nine runs the brackets were 0.1 to 0.4 mV wide, but VIN and VCAP moved by up to 0.42 mV from run to run, so each run's aim missed every bracket by more than its width and all fifteen comparators flipped together, one way or the other. The scatter is the integrator's: with the same deck and the shift sources stepped by 0.1 mV, VIN at the hold point moved by 0.2 mV with no trend at a 100 ps maximum step, and not at all at 50 ps, which costs about a quarter more time. The bench now runs at 50 ps, and the search closes in 18 to 20 runs with a shift of 0.026 to 0.076 LSB (threshold_shift bench, `signoff sim` of each corner on 79bbc29 with the 50 ps step).
+**Threshold search stuck on the hold level's scatter.** With the redesigned vbuf the dynamic search at tt again failed to close within 20 runs in the clean-clone CI run of 79bbc29. A trace of the search printed each run's brackets and VIN at the hold point. After nine runs the brackets were 0.1 to 0.4 mV wide, but VIN and VCAP moved by up to 0.42 mV from run to run, so each run's aim missed every bracket by more than its width and all fifteen comparators flipped together, one way or the other. The scatter is the integrator's: with the same deck and the shift sources stepped by 0.1 mV, VIN at the hold point moved by 0.2 mV with no trend at a 100 ps maximum step, and not at all at 50 ps, which costs about a quarter more time. The bench now runs at 50 ps, and the search closes in 18 to 20 runs with a shift of 0.026 to 0.076 LSB (threshold_shift bench in the clean-clone CI run of 30a8c68).
 
 **Model against the monitor's mismatch draws.** `make model-check` at 653de90 set the model against the ten monitor draws of doc/mismatch.md, which make mc recorded at a646020, before the tap caps were halved. SKEW agrees in 10 of 20 measurements, and the codes in 1. The model mostly reads CODE_REF one code high, and at ss_hot it reads one code high on the data and clock pulses too, which is the settling into the decision that the agreement sweep shows there. The draws of the monitor deck and of the block decks are different instances at one seed, so one code of difference is within what the offsets alone allow, and every miss is listed in doc/model_check.md. On the design of 2a98679, after vbuf's redesign, `make mc` and `make model-check` give the same codes and SKEW in 6 of 20 measurements and the same SKEW in 10 of 20, against 9 and 12 of 20 on the design of e44ca79. Every miss is one code, with the model above the transistors about as often as below them.
 
